@@ -1,0 +1,65 @@
+sab_cml_buf_x1 swing and supply current bench
+* ============================================================================
+* sab_cml_buf_x1.sp    Swing, tail current and supply ripple
+* ============================================================================
+
+* The input is a 1 GHz square wave (period 1 ns) with 20 ps linear edges
+* between vdd - 0.3 and vdd. Each output carries the input pair of one
+* sab_cml_buf_x1 and 5 fF. Periods 3 to 5 are taken as settled.
+
+.param period = 1n
+.param edge   = 20p
+
+* supply and bias
+VCC  vcc  0 {vdd}
+IREF vcc  iref 800u
+XREF iref vb vcc 0 sab_bias_ref
+
+* differential input
+VA   a    0 pulse({vdd - 0.3} {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+VAN  a_n  0 pulse({vdd} {vdd - 0.3} 0 {edge} {edge} {period/2 - edge} {period})
+
+* device under test
+VM   vcc  vcc_dut 0
+XDUT a a_n y y_n vb vcc_dut 0 sab_cml_buf_x1
+
+* load
+XLOAD y y_n z z_n vb vcc 0 sab_cml_buf_x1
+CY   y    0 5f
+CYN  y_n  0 5f
+
+.tran 0.5p 5n 0 1p
+
+.control
+set num_threads=1
+run
+
+* settled swing at the ends of the last two half periods
+let diff = v(y) - v(y_n)
+meas tran diff_high find diff at=4.49n
+meas tran diff_low  find diff at=4.99n
+let diff_swing_mv = (diff_high - diff_low) * 1e3
+print diff_swing_mv
+
+* tail current just before an edge
+meas tran tail find i(VM) at=4.49n
+let tail_ua = tail * 1e6
+print tail_ua
+
+* worst supply ripple per period
+let worst = 0
+foreach start 2n 3n 4n
+  let stop = $start + 1n
+  meas tran imax max i(VM) from=$start to=$&stop
+  meas tran imin min i(VM) from=$start to=$&stop
+  meas tran iavg avg i(VM) from=$start to=$&stop
+  let pp = (imax - imin) / iavg * 100
+  if pp > worst
+    let worst = pp
+  end
+end
+let idd_pp_pct = worst
+print idd_pp_pct
+.endc
+
+.end

@@ -1,0 +1,95 @@
+# ============================================================================
+# sab_bias_ref.tcl    Tail bias reference with beta helper and bleed
+# ============================================================================
+
+# The reference is one tail unit exactly as drawn in the logic cells.  Its
+# collector resistor drops about 0.5 V to keep it under 1.5 V collector-
+# emitter at -40 C.  The bleed sinks about 0.4 mA from VB, which sets the
+# helper's current whatever the number of tails on VB and pulls VB down
+# when IREF stops.
+proc sab_bias_ref {template args} {
+    set options [dict merge {
+        width_um    1.0
+        ref_ohm     626
+        helper_ohm  768
+        bleed_ohm   2603
+    } $args]
+    dict with options {}
+
+    ::sab::sizing::check_range width_um   $width_um 0.5 2.0
+    ::sab::sizing::check_range ref_ohm    $ref_ohm 400 1000
+    ::sab::sizing::check_range helper_ohm $helper_ohm 400 1500
+    ::sab::sizing::check_range bleed_ohm  $bleed_ohm 1500 4000
+
+    # Sizes
+    set degen_l  [::sab::sizing::rppd_length [dict get $template degen_ohm] $width_um]
+    set ref_l    [::sab::sizing::rppd_length $ref_ohm $width_um]
+    set helper_l [::sab::sizing::rppd_length $helper_ohm $width_um]
+    set bleed_l  [::sab::sizing::rppd_length $bleed_ohm $width_um]
+
+    set sites 47
+    set width [expr {$sites * [dict get $template site_width]}]
+    ::sab::rails::frame $template $width
+
+    set row    11.0
+    set upper  18.5
+    set lower  5.6
+    set x_ref    [::sab::grid::phys m2 13]
+    set x_helper [::sab::grid::phys m2 28]
+    set x_iref   [::sab::grid::phys m2 21]
+    set x_bleed  [::sab::grid::phys m2 38]
+
+    set vcc_top    [::sab::rails::rail_y $template vcc_top]
+    set vee_bottom [::sab::rails::rail_y $template vee_bottom]
+    set vb         [::sab::rails::rail_y $template vb]
+
+    # Reference tail unit
+    set tail [::sab::devices::tail_unit $template R $x_ref $row $upper $lower $width_um $ref_l $degen_l]
+    set rr [dict get $tail collector_resistor]
+
+    # Beta helper and its collector resistor to VCC
+    set qh [::sab::devices::npn XHQ $x_helper $row N]
+    set rh [::sab::devices::rppd XHR $x_helper $upper $width_um $helper_l]
+    lassign [dict get $rh top] - top_y1 - top_y2
+    lassign [dict get $rh bottom] - bottom_y1 - bottom_y2
+    lassign [dict get $qh collector] - collector_y1 - -
+    ::sab::draw::rect m1 [expr {$x_helper - 0.4}] [expr {($top_y1 + $top_y2) / 2.0}] \
+        [expr {$x_helper + 0.4}] [expr {$vcc_top + 0.5}]
+    ::sab::draw::rect m1 [expr {$x_helper - 0.4}] $collector_y1 \
+        [expr {$x_helper + 0.4}] [expr {($bottom_y1 + $bottom_y2) / 2.0}]
+
+    # Helper emitter drives VB
+    lassign [dict get $qh emitter] - - - emitter_y2
+    ::sab::draw::rect m2 [expr {$x_helper - 0.3}] [expr {$emitter_y2 - 0.3}] \
+        [expr {$x_helper + 0.3}] [expr {$vb + 0.2}]
+    ::sab::draw::via2 $x_helper $vb
+
+    # IREF: helper base and the reference collector resistor's top
+    lassign [dict get $qh base] b_x1 b_y1 - b_y2
+    set base_y [expr {($b_y1 + $b_y2) / 2.0}]
+    ::sab::draw::rect m1 [expr {$x_iref - 0.2}] $b_y1 [expr {$b_x1 + 0.1}] $b_y2
+    ::sab::draw::via1 $x_iref $base_y
+    lassign [::sab::devices::center [dict get $rr top]] rr_x rr_y
+    ::sab::draw::via2 $x_iref $rr_y
+    ::sab::draw::via2 $rr_x $rr_y
+    ::sab::draw::wire m3 0.5 $rr_x $rr_y $x_iref $rr_y
+
+    # Bleed from VB to VEE
+    set bleed_y [expr {$lower - 0.9 + $bleed_l / 2.0 + 0.61}]
+    set rb [::sab::devices::rppd XBR $x_bleed $bleed_y $width_um $bleed_l]
+    lassign [::sab::devices::center [dict get $rb top]] - rb_top_y
+    lassign [::sab::devices::center [dict get $rb bottom]] - rb_bottom_y
+    ::sab::draw::via2 $x_bleed $rb_top_y
+    ::sab::draw::wire m3 0.5 $x_bleed $rb_top_y $x_bleed $vb
+    ::sab::draw::rect m2 [expr {$x_bleed - 0.4}] [expr {$vee_bottom - 0.5}] [expr {$x_bleed + 0.4}] $rb_bottom_y
+    ::sab::draw::rect via1 [expr {$x_bleed - 0.3}] [expr {$vee_bottom - 0.4}] \
+        [expr {$x_bleed + 0.3}] [expr {$vee_bottom + 0.4}]
+
+    # Ports
+    ::sab::draw::pin IREF m2 [expr {$x_iref - 0.12}] $base_y [expr {$x_iref + 0.12}] $rr_y 1 input signal
+    set half_vb [expr {[dict get $template vb_width] / 2.0}]
+    ::sab::draw::pin VB m3 0 [expr {$vb - $half_vb}] $width [expr {$vb + $half_vb}] 2 output signal
+    set offset [dict get $template vcc_rail_offset]
+    ::sab::draw::pin VCC m1 0 $offset $width [expr {$offset + [dict get $template vcc_rail_width]}] 3 inout power
+    ::sab::draw::pin VEE m1 0 0 $width [dict get $template vee_rail_width] 4 inout ground
+}

@@ -1,0 +1,13 @@
+// ============================================================================
+// sab_bias_ref.v    Port model of the tail bias reference
+// ============================================================================
+
+`timescale 1ps / 1fs
+
+// Analog cell with no logic, so VB is left undriven
+module sab_bias_ref (IREF, VB);
+
+  input  IREF;
+  output VB;
+
+endmodule

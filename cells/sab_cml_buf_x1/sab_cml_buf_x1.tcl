@@ -1,0 +1,103 @@
+# ============================================================================
+# sab_cml_buf_x1.tcl    CML buffer, one tail unit
+# ============================================================================
+
+# The default swing is 8 mV over the nominal 300 mV per leg, which covers
+# the tail's alpha and keeps 500 mV differential at the sf corner.
+proc sab_cml_buf_x1 {template args} {
+    set options [dict merge {tail_ua 800 nx 1 swing_v 0.308 width_um 1.0} $args]
+    dict with options {}
+
+    ::sab::sizing::check_range tail_ua  $tail_ua 400 1200
+    ::sab::sizing::check_range nx       $nx 1 1
+    ::sab::sizing::check_range swing_v  $swing_v 0.25 0.40
+    ::sab::sizing::check_range width_um $width_um 0.5 2.0
+
+    # Sizes
+    set load_ohm   [::sab::sizing::load_ohm $tail_ua $swing_v]
+    set series_ohm [expr {[dict get $template tail_series_drop] * 1e6 / $tail_ua}]
+    set degen_ohm  [dict get $template degen_ohm]
+    set load_l     [::sab::sizing::rppd_length $load_ohm $width_um]
+    set series_l   [::sab::sizing::rppd_length $series_ohm $width_um]
+    set degen_l    [::sab::sizing::rppd_length $degen_ohm $width_um]
+
+    set sites  57
+    set width  [expr {$sites * [dict get $template site_width]}]
+
+    ::sab::rails::frame $template $width
+
+    # Placement: pair and tail in one row, loads and series resistor above,
+    # degeneration below the tail
+    set row   11.0
+    set upper 18.5
+    set lower 5.6
+    set x1 [::sab::grid::phys m2 13]
+    set x2 [::sab::grid::phys m2 28]
+    set x3 [::sab::grid::phys m2 43]
+
+    set q1 [::sab::devices::npn XQ1 $x1 $row N]
+    set q2 [::sab::devices::npn XQ2 $x2 $row N]
+    set rl1 [::sab::devices::rppd XRL1 $x1 $upper $width_um $load_l]
+    set rl2 [::sab::devices::rppd XRL2 $x2 $upper $width_um $load_l]
+    set tail [::sab::devices::tail_unit $template T $x3 $row $upper $lower $width_um $series_l $degen_l]
+    set rs [dict get $tail collector_resistor]
+
+    set vcc_top [::sab::rails::rail_y $template vcc_top]
+    set vb      [::sab::rails::rail_y $template vb]
+
+    # Loads to VCC and to the collectors
+    foreach {q r} [list $q1 $rl1 $q2 $rl2] {
+        set x [dict get $q x]
+        lassign [dict get $r top] - top_y1 - top_y2
+        lassign [dict get $r bottom] - bottom_y1 - bottom_y2
+        lassign [dict get $q collector] - collector_y1 - -
+        ::sab::draw::rect m1 [expr {$x - 0.4}] [expr {($top_y1 + $top_y2) / 2.0}] \
+            [expr {$x + 0.4}] [expr {$vcc_top + 0.5}]
+        ::sab::draw::rect m1 [expr {$x - 0.4}] $collector_y1 \
+            [expr {$x + 0.4}] [expr {($bottom_y1 + $bottom_y2) / 2.0}]
+    }
+
+    # Inputs: base strip carried out past the emitter's Metal2
+    foreach {q pin} [list $q1 A $q2 A_N] {
+        set x [dict get $q x]
+        lassign [dict get $q base] - base_y1 - base_y2
+        set pin_x [expr {$x - 4 * [dict get $template m2_pitch]}]
+        set base_y [expr {($base_y1 + $base_y2) / 2.0}]
+        ::sab::draw::rect m1 [expr {$pin_x - 0.2}] $base_y1 [expr {$x - 0.5}] $base_y2
+        ::sab::draw::via1 $pin_x $base_y
+        set input_at($pin) [list $pin_x $base_y]
+    }
+
+    # Common emitter to the series resistor
+    lassign [dict get $q1 emitter] - emitter_y1 e1_x2 emitter_y2
+    lassign [dict get $q2 emitter] e2_x1 - - -
+    set ce_y [expr {($emitter_y1 + $emitter_y2) / 2.0}]
+    ::sab::draw::rect m2 $e1_x2 [expr {$ce_y - 0.5}] $e2_x1 [expr {$ce_y + 0.5}]
+    set ce_x [expr {($x1 + $x2) / 2.0}]
+    lassign [::sab::devices::center [dict get $rs top]] rs_top_x rs_top_y
+    ::sab::draw::wire m2 0.5 $ce_x $ce_y $ce_x $rs_top_y
+    ::sab::draw::via2 $ce_x $rs_top_y
+    ::sab::draw::via2 $rs_top_x $rs_top_y
+    ::sab::draw::wire m3 0.5 $ce_x $rs_top_y $rs_top_x $rs_top_y
+
+    # Ports
+    set index 1
+    foreach pin {A A_N} {
+        lassign $input_at($pin) pin_x pin_y
+        ::sab::draw::pin $pin m2 [expr {$pin_x - 0.12}] [expr {$lower - 0.6}] [expr {$pin_x + 0.12}] $pin_y $index input signal
+        incr index
+    }
+    foreach {r pin} [list $rl2 Y $rl1 Y_N] {
+        set x [dict get $r x]
+        lassign [dict get $r bottom] - - - bottom_y2
+        ::sab::draw::pin $pin m2 [expr {$x - 0.12}] [expr {$row + 3.9}] [expr {$x + 0.12}] $bottom_y2 $index output signal
+        incr index
+    }
+    set half_vb [expr {[dict get $template vb_width] / 2.0}]
+    ::sab::draw::pin VB m3 0 [expr {$vb - $half_vb}] $width [expr {$vb + $half_vb}] $index input signal
+    incr index
+    set offset [dict get $template vcc_rail_offset]
+    ::sab::draw::pin VCC m1 0 $offset $width [expr {$offset + [dict get $template vcc_rail_width]}] $index inout power
+    incr index
+    ::sab::draw::pin VEE m1 0 0 $width [dict get $template vee_rail_width] $index inout ground
+}

@@ -1,0 +1,175 @@
+# ============================================================================
+# devices.tcl    npn13G2, rppd and tail unit placement
+# ============================================================================
+
+namespace eval ::sab::devices {
+    variable npn_loaded [dict create]
+    variable rppd_cells [dict create]
+
+    # npn13G2, Nx = 1, from the kit's PCell: terminals about the emitter
+    # centre, in um (Nx = 1 only)
+    variable npn_shape {
+        collector {-0.925  1.010 0.925  1.250}
+        base      {-0.975 -1.260 0.975 -1.020}
+        emitter   {-0.925 -0.785 0.925  0.770}
+        activ     {-3.150 -3.130 3.150  3.580}
+        psd       {-3.350 -3.330 3.350  3.780}
+        core      {-2.650 -2.630 2.650  3.080}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Geometry helpers
+# ----------------------------------------------------------------------------
+
+# Rectangle {x1 y1 x2 y2} moved to (x, y), flipped about the x axis for MX
+proc ::sab::devices::place_rect {rect x y orient} {
+    lassign $rect x1 y1 x2 y2
+    if {$orient eq "MX"} {
+        lassign [list [expr {-$y2}] [expr {-$y1}]] y1 y2
+    } elseif {$orient ne "N"} {
+        error "devices: orientation '$orient' is not N or MX"
+    }
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+proc ::sab::devices::center {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# ----------------------------------------------------------------------------
+# npn13G2 from the PCell GDS, kept read-only
+# ----------------------------------------------------------------------------
+
+proc ::sab::devices::load_npn {gds_dir nx} {
+    variable npn_loaded
+    if {$nx != 1} {
+        error "devices: npn13G2 with Nx = $nx has no terminal map yet, only Nx = 1"
+    }
+    if {![dict exists $npn_loaded $nx]} {
+        set path [file join $gds_dir npn13G2_nx$nx.gds]
+        if {![file readable $path]} {
+            error "devices: $path is missing; run src/npn_pcell.py first"
+        }
+        set current [cellname list self]
+        gds readonly true
+        gds read $path
+        load $current
+        dict set npn_loaded $nx npn13G2
+    }
+    return [dict get $npn_loaded $nx]
+}
+
+# Place an npn13G2 with its emitter centre at (x, y).  Returns the
+# terminal rectangles in cell coordinates.
+proc ::sab::devices::npn {name x y {orient N}} {
+    variable npn_shape
+    set magic_orient [expr {$orient eq "MX" ? "v" : ""}]
+    box [::sab::draw::fmt $x] [::sab::draw::fmt $y] [::sab::draw::fmt $x] [::sab::draw::fmt $y]
+    if {$magic_orient eq ""} {
+        getcell npn13G2 child 0 0 parent [::sab::draw::fmt $x] [::sab::draw::fmt $y]
+    } else {
+        getcell npn13G2 $magic_orient child 0 0 parent [::sab::draw::fmt $x] [::sab::draw::fmt $y]
+    }
+    identify $name
+    select clear
+
+    set shape [dict create name $name x $x y $y orient $orient]
+    dict for {key rect} $npn_shape {
+        dict set shape $key [place_rect $rect $x $y $orient]
+    }
+    return $shape
+}
+
+# ----------------------------------------------------------------------------
+# rppd from Magic's generator, placed by its centre
+# ----------------------------------------------------------------------------
+
+# The generator's cell is made once for each size and then placed with
+# getcell, because gencell's own placement point is not the device centre.
+proc ::sab::devices::rppd_cell {w l} {
+    variable rppd_cells
+    set key [format "%.3f_%.3f" $w $l]
+    if {[dict exists $rppd_cells $key]} {
+        return [dict get $rppd_cells $key]
+    }
+    set before [cellname list allcells]
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::rppd sab_scratch w $w l $l bar 0 guard 0
+    set made {}
+    foreach cell [cellname list allcells] {
+        if {[lsearch -exact $before $cell] < 0} {
+            lappend made $cell
+        }
+    }
+    if {[llength $made] != 1} {
+        error "devices: rppd generator made '$made' for w $w l $l"
+    }
+    select cell sab_scratch
+    delete
+    select clear
+    dict set rppd_cells $key [lindex $made 0]
+    return [lindex $made 0]
+}
+
+# Vertical rppd centred at (x, y).  The heads are the Metal1 and Metal2
+# terminal pads; head 1 is the top one.
+proc ::sab::devices::rppd {name x y w l} {
+    set cell [rppd_cell $w $l]
+    getcell $cell child 0 0 parent [::sab::draw::fmt $x] [::sab::draw::fmt $y]
+    identify $name
+    select clear
+
+    # Head pads of the generator, about the centre (Metal2 0.86 wide,
+    # 0.37 tall, with Metal1 under it)
+    set reach [expr {$l / 2.0 + 0.055}]
+    set top    [list [expr {$x - 0.43}] [expr {$y + $reach}] [expr {$x + 0.43}] [expr {$y + $reach + 0.37}]]
+    set bottom [list [expr {$x - 0.43}] [expr {$y - $reach - 0.37}] [expr {$x + 0.43}] [expr {$y - $reach}]]
+    return [dict create name $name x $x y $y w $w l $l cell $cell \
+        top $top bottom $bottom \
+        extent [list [expr {$x - 0.70}] [expr {$y - $l / 2.0 - 0.61}] [expr {$x + 0.70}] [expr {$y + $l / 2.0 + 0.61}]]]
+}
+
+# ----------------------------------------------------------------------------
+# Tail unit: npn13G2 biased from VB, degeneration to VEE, collector resistor
+# ----------------------------------------------------------------------------
+
+# The npn is flipped so its base faces VB above and its collector faces the
+# degeneration below.  The collector is carried up the device's left side to
+# the bottom of the collector resistor; the caller joins the resistor's top.
+proc ::sab::devices::tail_unit {template prefix x row upper lower width_um collector_l degen_l} {
+    set q  [npn X${prefix}Q $x $row MX]
+    set rc [rppd X${prefix}RC $x $upper $width_um $collector_l]
+    set re [rppd X${prefix}RE $x $lower $width_um $degen_l]
+
+    set vee_bottom [::sab::rails::rail_y $template vee_bottom]
+    set vb         [::sab::rails::rail_y $template vb]
+
+    # Collector up the left side
+    lassign [dict get $q collector] c_x1 c_y1 c_x2 c_y2
+    lassign [center [dict get $rc bottom]] rc_x rc_y
+    set side_x [expr {$x - 1.95}]
+    ::sab::draw::rect m1 [expr {$side_x - 0.25}] $c_y1 [expr {$c_x1 + 0.1}] $c_y2
+    ::sab::draw::rect m1 [expr {$side_x - 0.25}] $c_y1 [expr {$side_x + 0.25}] [expr {$rc_y + 0.15}]
+    ::sab::draw::rect m1 [expr {$side_x - 0.25}] [expr {$rc_y - 0.15}] $rc_x [expr {$rc_y + 0.15}]
+
+    # Base to VB on the right side
+    lassign [dict get $q base] b_x1 b_y1 b_x2 b_y2
+    set base_y [expr {($b_y1 + $b_y2) / 2.0}]
+    set vb_x [expr {$x + 1.9}]
+    ::sab::draw::rect m1 [expr {$b_x2 - 0.1}] $b_y1 [expr {$vb_x + 0.2}] $b_y2
+    ::sab::draw::via1 $vb_x $base_y
+    ::sab::draw::wire m2 0.4 $vb_x $base_y $vb_x $vb
+    ::sab::draw::via2 $vb_x $vb
+
+    # Emitter through the degeneration to VEE, crossing the VCC rail on Metal2
+    lassign [dict get $q emitter] - e_y1 - -
+    lassign [center [dict get $re top]] - re_top_y
+    lassign [center [dict get $re bottom]] - re_bottom_y
+    ::sab::draw::rect m2 [expr {$x - 0.4}] $re_top_y [expr {$x + 0.4}] [expr {$e_y1 + 0.3}]
+    ::sab::draw::rect m2 [expr {$x - 0.4}] [expr {$vee_bottom - 0.5}] [expr {$x + 0.4}] $re_bottom_y
+    ::sab::draw::rect via1 [expr {$x - 0.3}] [expr {$vee_bottom - 0.4}] [expr {$x + 0.3}] [expr {$vee_bottom + 0.4}]
+
+    return [dict create npn $q collector_resistor $rc degeneration $re]
+}

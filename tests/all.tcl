@@ -1,0 +1,118 @@
+# ============================================================================
+# all.tcl    Runs every test suite and totals the results
+# ============================================================================
+
+set tests_dir [file dirname [file normalize [info script]]]
+set marker "@@ sab-suite-finished"
+
+# ----------------------------------------------------------------------------
+# Child mode, one suite in its own process
+# ----------------------------------------------------------------------------
+
+if {[lindex $argv 0] eq "--suite"} {
+    set suite [lindex $argv 1]
+    set argv {}
+    package require tcltest 2
+    ::tcltest::configure -verbose {pass skip}
+    if {[catch {uplevel #0 [list source $suite]} message]} {
+        puts "@@ suite error: $message"
+        exit 1
+    }
+    puts $marker
+    exit 0
+}
+
+# ----------------------------------------------------------------------------
+# Known misses
+# ----------------------------------------------------------------------------
+
+cd [file dirname $tests_dir]
+
+set misses [dict create]
+set misses_file [file join $tests_dir misses.txt]
+if {[file exists $misses_file]} {
+    set channel [open $misses_file r]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        regexp {^(\S+)\s*(.*)$} $line -> name reason
+        dict set misses $name $reason
+    }
+    close $channel
+}
+
+# ----------------------------------------------------------------------------
+# Suites
+# ----------------------------------------------------------------------------
+
+set passed 0
+set failed 0
+set skipped 0
+set broken {}
+set failures {}
+set misses_seen {}
+
+set suites [lsort [glob -nocomplain -directory $tests_dir *.test]]
+foreach suite $suites {
+    set label [file tail $suite]
+    set command [list [info nameofexecutable] [file join $tests_dir all.tcl] \
+            --suite $suite]
+    set status [catch {exec {*}$command 2>@1} output]
+    set lines [split $output \n]
+
+    set counts {0 0 0}
+    foreach line $lines {
+        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
+            incr passed
+            if {[dict exists $misses $name]} {
+                lappend misses_seen "$name (now passes)"
+            }
+        } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> name]} {
+            incr skipped
+        } elseif {[regexp {^==== (\S+) FAILED$} $line -> name]} {
+            if {[dict exists $misses $name]} {
+                lappend misses_seen $name
+            } else {
+                incr failed
+                lappend failures "$label $name"
+            }
+        }
+    }
+
+    # A suite that stopped early counts as one more failure.
+    if {$status != 0 || [lsearch -exact $lines $marker] < 0} {
+        incr failed
+        lappend broken $label
+        lappend failures "$label did not run to completion"
+    }
+    if {[llength $failures] > 0 && [lindex $failures end 0] eq $label} {
+        puts "---- $label"
+        puts [string trimright [string map [list $marker ""] $output]]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Totals
+# ----------------------------------------------------------------------------
+
+if {[llength $suites] == 0} {
+    puts "no test files found in $tests_dir"
+}
+foreach failure $failures {
+    puts "failed: $failure"
+}
+if {[llength $misses_seen] > 0} {
+    puts "known misses: [join $misses_seen {, }]"
+}
+set summary "$passed passed, $failed failed"
+if {$skipped > 0} {
+    append summary ", $skipped skipped"
+}
+puts $summary
+
+if {$failed > 0 || $passed + $failed == 0 || [llength $broken] > 0} {
+    exit 1
+}
+exit 0

@@ -1,0 +1,77 @@
+# ============================================================================
+# template.test    Reading the cell template
+# ============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root src template.tcl]
+
+proc dump {path} {
+    global root
+    set status [catch {exec [info nameofexecutable] \
+            [file join $root src template.tcl] dump $path 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+    } else {
+        set code 0
+    }
+    list $code $output
+}
+
+# ----------------------------------------------------------------------------
+# Shipped template
+# ----------------------------------------------------------------------------
+
+test template-1.1 {shipped template reads every required value} -body {
+    set values [::sab::template::read_file [file join $root tech template.tcl]]
+    expr {[dict size $values] == [llength $::sab::template::required]}
+} -result 1
+
+test template-1.2 {shipped template values} -body {
+    set values [::sab::template::read_file [file join $root tech template.tcl]]
+    dict with values {
+        list $site_height $place_pitch_x $m2_offset $m3_pitch $grid
+    }
+} -result {26.46 0.48 0.24 0.42 0.005}
+
+test template-1.3 {dump prints one name and value a line} -body {
+    lassign [dump [file join $root tech template.tcl]] code output
+    list $code [lsearch -inline [split $output \n] {site_height *}]
+} -result {0 {site_height 26.46}}
+
+# ----------------------------------------------------------------------------
+# Faulty templates
+# ----------------------------------------------------------------------------
+
+test template-2.1 {missing file fails} -body {
+    ::sab::template::read_file [file join $cases template_absent.tcl]
+} -returnCodes error -match glob -result {template: cannot read *template_absent.tcl}
+
+test template-2.2 {Tcl syntax error fails} -body {
+    ::sab::template::read_file [file join $cases template_garbled.tcl]
+} -returnCodes error -match glob -result {template: *template_garbled.tcl does not evaluate: *}
+
+test template-2.3 {value with a unit fails} -body {
+    ::sab::template::read_file [file join $cases template_not_number.tcl]
+} -returnCodes error -match glob -result {template: site_width in * is not a number: '0.48um'}
+
+test template-2.4 {missing key fails} -body {
+    ::sab::template::read_file [file join $cases template_no_m3_offset.tcl]
+} -returnCodes error -match glob -result {template: * has no value for m3_offset}
+
+test template-2.5 {command outside the safe set fails} -body {
+    ::sab::template::read_file [file join $cases template_exec.tcl]
+} -returnCodes error -match glob -result {*does not evaluate: invalid command name "exec"}
+
+test template-2.6 {dump of a missing file exits 1} -body {
+    lindex [dump [file join $cases template_absent.tcl]] 0
+} -result 1
+
+test template-2.7 {dump of a garbled file exits 1} -body {
+    lindex [dump [file join $cases template_garbled.tcl]] 0
+} -result 1
+
+cleanupTests
