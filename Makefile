@@ -16,6 +16,7 @@ LEF     := $(CELLS:%=build/lef/%.lef) build/lef/sab_site.lef
 
 .PHONY: all setup cells lef views check test signoff clean
 .SECONDARY:
+.SECONDEXPANSION:
 
 all: cells check
 
@@ -33,7 +34,7 @@ lef: $(LEF)
 $(NPN): src/npn_pcell.py
 	klayout -zz -r src/npn_pcell.py -rd nx=1 -rd out=build/npn
 
-build/magic/%.gds build/magic/%.lef: cells/%/%.tcl $(SOURCES) $(NPN)
+build/magic/%.gds build/magic/%.lef: cells/$$*/$$*.tcl $(SOURCES) $(NPN)
 	@mkdir -p build/magic
 	rm -f build/magic/$*.gds build/magic/$*.lef build/magic/$*.failed
 	SAB_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) src/build.tcl \

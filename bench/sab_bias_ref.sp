@@ -8,6 +8,9 @@ VCC  vcc  0   {vdd}
 IREF vcc  iref 800u
 XREF iref vb vcc 0 sab_bias_ref
 
+* The operating point at -40 C needs a starting point near VB.
+.nodeset v(vb)=1.1 v(iref)=2.0
+
 * held inputs
 VA   a    0   {vdd}
 VAN  a_n  0   {vdd - 0.3}

@@ -14,6 +14,7 @@ sab_cml_buf_x1 swing and supply current bench
 VCC  vcc  0 {vdd}
 IREF vcc  iref 800u
 XREF iref vb vcc 0 sab_bias_ref
+.nodeset v(vb)=1.1 v(iref)=2.0
 
 * differential input
 VA   a    0 pulse({vdd - 0.3} {vdd} 0 {edge} {edge} {period/2 - edge} {period})
@@ -34,26 +35,28 @@ CYN  y_n  0 5f
 set num_threads=1
 run
 
-* settled swing at the ends of the last two half periods
+* Resample on the 0.5 ps grid so that samples can be picked by index.
+linearize i(VM) v(y) v(y_n)
+let idd  = i(VM)
 let diff = v(y) - v(y_n)
-meas tran diff_high find diff at=4.49n
-meas tran diff_low  find diff at=4.99n
-let diff_swing_mv = (diff_high - diff_low) * 1e3
+let per  = 2000
+
+* settled swing at the ends of the last two half periods
+let high = 4.49n / 0.5p
+let low  = 4.99n / 0.5p
+let diff_swing_mv = (diff[high] - diff[low]) * 1e3
 print diff_swing_mv
 
 * tail current just before an edge
-meas tran tail find i(VM) at=4.49n
-let tail_ua = tail * 1e6
+let tail_ua = idd[high] * 1e6
 print tail_ua
 
 * worst supply ripple per period
 let worst = 0
-foreach start 2n 3n 4n
-  let stop = $start + 1n
-  meas tran imax max i(VM) from=$start to=$&stop
-  meas tran imin min i(VM) from=$start to=$&stop
-  meas tran iavg avg i(VM) from=$start to=$&stop
-  let pp = (imax - imin) / iavg * 100
+foreach first 4000 6000 8000
+  let last = $first + per - 1
+  let span = idd[$first, $&last]
+  let pp = (vecmax(span) - vecmin(span)) / mean(span) * 100
   if pp > worst
     let worst = pp
   end

@@ -20,6 +20,7 @@ XT0    a a_n yt0 yt0_n vb_light vcc 0 sab_cml_buf_x1
 * heavy load
 IHEAVY vcc iref_heavy 800u
 XHEAVY iref_heavy vb_heavy vcc 0 sab_bias_ref
+.nodeset v(vb_light)=1.1 v(iref_light)=2.0 v(vb_heavy)=1.1 v(iref_heavy)=2.0
 XH1  a a_n yh1  yh1_n  vb_heavy vcc 0 sab_cml_buf_x1
 XH2  a a_n yh2  yh2_n  vb_heavy vcc 0 sab_cml_buf_x1
 XH3  a a_n yh3  yh3_n  vb_heavy vcc 0 sab_cml_buf_x1

@@ -7,6 +7,7 @@ soa_sab_cml_buf_x1 safe operating area bench
 VCC  vcc  0 {vdd}
 IREF vcc  iref 800u
 XREF iref vb vcc 0 sab_bias_ref
+.nodeset v(vb)=1.1 v(iref)=2.0
 
 * input levels
 VHI  hi   0 {vdd}

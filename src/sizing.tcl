@@ -100,3 +100,16 @@ proc ::sab::sizing::rppd_length {ohm w_um {rsh ""}} {
     }
     return $snapped
 }
+
+# Recipe arguments merged over their defaults; an unknown name is an error
+proc ::sab::sizing::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "arguments must be name value pairs, got '$arguments'"
+    }
+    dict for {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            error "unknown argument $name, expected one of [lsort [dict keys $defaults]]"
+        }
+    }
+    return [dict merge $defaults $arguments]
+}

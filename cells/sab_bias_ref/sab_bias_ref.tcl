@@ -8,7 +8,7 @@
 # helper's current whatever the number of tails on VB and pulls VB down
 # when IREF stops.
 proc sab_bias_ref {template args} {
-    set options [dict merge {
+    set options [::sab::sizing::options {
         width_um    1.0
         ref_ohm     626
         helper_ohm  768

@@ -5,7 +5,7 @@
 # The default swing is 8 mV over the nominal 300 mV per leg, which covers
 # the tail's alpha and keeps 500 mV differential at the sf corner.
 proc sab_cml_buf_x1 {template args} {
-    set options [dict merge {tail_ua 800 nx 1 swing_v 0.308 width_um 1.0} $args]
+    set options [::sab::sizing::options {tail_ua 800 nx 1 swing_v 0.308 width_um 1.0} $args]
     dict with options {}
 
     ::sab::sizing::check_range tail_ua  $tail_ua 400 1200

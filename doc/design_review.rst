@@ -1,0 +1,157 @@
+=====================================
+sable-pair design review: dispositions
+=====================================
+
+1. Scope
+========
+
+The plan of the library was examined for faults in ordinary operation, at its limits and mode
+changes, and in its budgets. Each finding below is listed with its failing case, its severity,
+the fix taken into the design, and the test or run that covers it. Where the part is not built
+yet, the table names the test that will cover it and the row of ``signoff/pending`` that holds
+it. Figures from the schematic-level sizing runs name that run; figures from ``signoff run``
+name the check.
+
+2. Findings of the first review
+===============================
+
+The twelve findings of the first review are dispositioned in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - One-level tails, follower sinks and the beta helper reach 1.64 to 1.74 V collector-emitter
+       at 2.625 V and 125 C. The two-level tail is forward biased 0.48 to 0.58 V base-collector at
+       2.375 V and -40 C.
+     - serious
+     - A series collector rppd of about 0.3 V drop in every one-level tail (1.18 um, 375 ohm in
+       sab_cml_buf_x1) and in the helper (2.70 um). The base-collector limit applies to switching
+       and follower devices only.
+     - ``spec`` rows buf_x1_vce and bias_ref_vce over the box: 1.362 V and 1.384 V at most on
+       the extracted netlists. Two-level tails: pending with sab_cml_latch_x1
+       (``sab:spec:latch_x1_*``).
+   * - 2
+     - The AND's bypass device sits at two VBE (1.73 V at 25 C). The reference device of a
+       beta-helper bias sits near two VBE (1.62 V at -40 C).
+     - serious
+     - Reference collector rppd of 2.15 um (about 0.5 V drop). The AND's dummy upper device is
+       part of its recipe.
+     - ``spec`` row bias_ref_vce: 1.384 V at sf, -40 C, 2.375 V. AND: ``sab:spec:and2_x1_*``.
+   * - 3
+     - The two-latch divider's DC point is metastable, so its phase after power-up follows
+       numerical noise.
+     - serious
+     - ``start`` in the configuration of the divider, the flip-flop and the demonstrator, and the
+       same state in their Verilog and benches.
+     - ``logic`` at every corner, pending with the divider (``sab:spec:div2_x1_*``).
+   * - 4
+     - A characteriser that writes the committed views in place makes ``[[rebuilt]]`` compare a
+       file with itself.
+     - serious
+     - Views are written to build/ and copied to lef/ by ``make views``. ``[[rebuilt]]`` compares
+       lef/ with build/lef/.
+     - ``rebuilt`` on the LEF views. The Liberty delay fault waits for Liberty
+       (``plan:fault:liberty_delay_2pct``).
+   * - 5
+     - A 100 uA reference at a lower current density than the tails gives 239 to 246 mV swing at
+       125 C with res_bcs.
+     - serious
+     - The reference is one tail unit drawn by the same procedure as the tails (Nx = 1,
+       0.70 um degeneration, 0.8 mA). Third corner sf.
+     - ``spec`` rows buf_x1_swing and buf_x1_swing_box at sf: 555 mV and 558 mV least on the
+       extracted netlists. bias_ref_tail over the box.
+   * - 6
+     - 1.00 um Metal1 rails carry 1.24 mA/um in the demonstrator fed from its end caps.
+     - serious
+     - Rails 2.00 um wide. Straps at a pitch that keeps rails within 1 mA/um.
+     - Own rail-current check, not written yet (``plan:check:rail_current``).
+   * - 7
+     - sab_ef_x2 driving a library input saturates that input's lower tail.
+     - moderate
+     - The follower output is level L2 and drives only loads outside the library.
+     - Own level check, not written yet (``plan:check:levels``).
+   * - 8
+     - A VCC rail across the whole width over a contacted ptap1 side segment shorts VCC to VEE.
+     - moderate
+     - The outer ring's side contacts keep 0.30 um from the VCC rails. Rings are painted by
+       src/rails.tcl.
+     - ``drc`` and ``lvs`` of both cells, ``abutment``, and the template check's case with a
+       contact under a VCC rail.
+   * - 9
+     - Fill cells of a few sites cannot hold two rings, and bbox_per_layer cannot see a narrow
+       ring.
+     - moderate
+     - Fills and end caps hold a ptap1 body and rails only. Ring and rail widths are checked with
+       Region operations.
+     - Template check cases: a one-site fill passes, a ring 5 nm narrower fails, a rail moved
+       5 nm fails, a ring with a gap fails.
+   * - 10
+     - toggle_ghz at 400 mV allowed a swing below the library's least.
+     - moderate
+     - toggle_ghz requires 500 mV differential swing.
+     - Divider bench, not written yet (``sab:spec:div2_x1_*``).
+   * - 11
+     - A 250 mV wide L2 window cannot hold at both tt and ss.
+     - moderate
+     - L2 window vdd - 1.05 to vdd - 0.85.
+     - ``logic`` on sab_ef_x2, not drawn yet (``plan:cell:sab_ef_x2``).
+   * - 12
+     - The Liberty energy of a constant-current cell is a residual against about 1 pJ of static
+       energy.
+     - moderate
+     - Energy is characterised by the tool's own definition. If it cannot match, the items stay
+       pending with a 'tool:' reason and idd_pp_pct stands in.
+     - ``arcs``, pending until Liberty exists (``sab:arcs``).
+
+3. Cases of the second review
+=============================
+
+The four cases of the second review were run at schematic level, at one corner where that
+served, in the sizing runs of the first two cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 50
+
+   * - #
+     - Case
+     - Disposition
+     - Result and coverage
+   * - 1
+     - sab_ef_x2 passes the supply-flatness row unloaded and spikes under a real load.
+     - not built yet
+     - Every bench states its load, input edge and rate in its comments. The buffer's bench
+       drives a 1 GHz square wave with 20 ps edges into one sab_cml_buf_x1 input and 5 fF per
+       leg. The follower's rated load waits for the cell (``review:case1_ef_load``).
+   * - 2
+     - The beta helper exceeds 1.5 V when VB feeds few tails.
+     - fixed
+     - Held: 1.639 V at tt, 2.625 V, 125 C with VB feeding one tail and no bleed. A 9.80 um rppd
+       bleed from VB to VEE (about 0.4 mA) sets the helper's current. With it, 1.354 V with one
+       tail and 1.303 V with 33. The ``soa_sab_bias_ref`` bench runs a lightly and a heavily
+       loaded reference side by side over the box.
+   * - 3
+     - With VCC on and IREF off, tails and the helper see more than 1.8 V collector-emitter.
+     - still open
+     - Held: 2.43 V on the tails and 2.625 V on the helper at 2.625 V, 125 C with the bleed
+       holding VB at 0 V. At ss and sf with 33 tails the helper's base floats and it conducts
+       about 190 uA at 1.94 V. The README states that IREF must flow before VCC exceeds 1.5 V.
+       The ramp bench is not written yet (``review:case3_iref_off``).
+   * - 4
+     - VEE drop across a block cuts tail current and swing.
+     - not built yet
+     - The bound on the VEE difference between sab_bias_ref and any tail belongs to the rail
+       current check of the block (``review:case4_vee_drop``).
+
+4. Not examined
+===============
+
+No review examined the routed block's power grid beyond a small placement, or the CI time
+budget beyond the measured runs.

@@ -1,0 +1,63 @@
+# ============================================================================
+# recipes.test    Argument limits of the cell recipes
+# ============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {template sizing grid} {
+    source [file join $root src $part.tcl]
+}
+set template [::sab::template::read_file [file join $root tech template.tcl]]
+foreach cell {sab_cml_buf_x1 sab_bias_ref} {
+    source [file join $root cells $cell $cell.tcl]
+}
+
+# The recipes check every argument before they draw, so a call outside a
+# range stops in plain tclsh with the range error and no Magic command runs.
+proc limit_error {cell args} {
+    if {[catch {$cell $::template {*}$args} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# ----------------------------------------------------------------------------
+# One step past each end of each range
+# ----------------------------------------------------------------------------
+
+set cases {
+    sab_cml_buf_x1 tail_ua     399    1201
+    sab_cml_buf_x1 nx          0      2
+    sab_cml_buf_x1 swing_v     0.249  0.401
+    sab_cml_buf_x1 width_um    0.499  2.001
+    sab_bias_ref   width_um    0.499  2.001
+    sab_bias_ref   ref_ohm     399    1001
+    sab_bias_ref   helper_ohm  399    1501
+    sab_bias_ref   bleed_ohm   1499   4001
+}
+
+foreach {cell name low high} $cases {
+    test recipes-$cell-$name-low "$cell rejects $name $low" -body {
+        limit_error $cell $name $low
+    } -match glob -result "$name $low is out of range*"
+
+    test recipes-$cell-$name-high "$cell rejects $name $high" -body {
+        limit_error $cell $name $high
+    } -match glob -result "$name $high is out of range*"
+}
+
+test recipes-garbled "a value that is no number is refused" -body {
+    limit_error sab_cml_buf_x1 tail_ua 0.8mA
+} -result "tail_ua must be a number, got '0.8mA'"
+
+test recipes-unknown "a misspelt argument is refused" -body {
+    limit_error sab_cml_buf_x1 tial_ua 800
+} -match glob -result "unknown argument tial_ua*"
+
+test recipes-odd "an argument without a value is refused" -body {
+    limit_error sab_bias_ref bleed_ohm
+} -match glob -result "arguments must be name value pairs*"
+
+cleanupTests
