@@ -14,7 +14,6 @@ sab_cml_buf_x1 swing and supply current bench
 VCC  vcc  0 {vdd}
 IREF vcc  iref 800u
 XREF iref vb vcc 0 sab_bias_ref
-.nodeset v(vb)=1.1 v(iref)=2.0
 
 * differential input
 VA   a    0 pulse({vdd - 0.3} {vdd} 0 {edge} {edge} {period/2 - edge} {period})
@@ -35,11 +34,16 @@ CYN  y_n  0 5f
 set num_threads=1
 run
 
+* Raw time points of the DUT's supply current for check/supply_deviation.tcl,
+* written before linearize replaces the current plot. A header line would
+* stop the script, so wr_vecnames is cleared.
+unset wr_vecnames
+wrdata idd.txt i(VM)
+
 * Resample on the 0.5 ps grid so that samples can be picked by index.
 linearize i(VM) v(y) v(y_n)
 let idd  = i(VM)
 let diff = v(y) - v(y_n)
-let per  = 2000
 
 * settled swing at the ends of the last two half periods
 let high = 4.49n / 0.5p
@@ -50,19 +54,6 @@ print diff_swing_mv
 * tail current just before an edge
 let tail_ua = idd[high] * 1e6
 print tail_ua
-
-* worst supply ripple per period
-let worst = 0
-foreach first 4000 6000 8000
-  let last = $first + per - 1
-  let span = idd[$first, $&last]
-  let pp = (vecmax(span) - vecmin(span)) / mean(span) * 100
-  if pp > worst
-    let worst = pp
-  end
-end
-let idd_pp_pct = worst
-print idd_pp_pct
 .endc
 
 .end

@@ -8,62 +8,35 @@ soa_sab_bias_ref safe operating area bench
 * tail unit and one feeding 32.
 
 * supply and held inputs
-VCC   vcc  0 {vdd}
+VRAMP ramp 0 1
+BVCC  vcc  0 V = {vdd} * v(ramp)
 VA    a    0 {vdd}
 VAN   a_n  0 {vdd - 0.3}
 
 * light load
-ILIGHT vcc iref_light 800u
+BLIGHT vcc iref_light I = 800u * v(ramp)
 XLIGHT iref_light vb_light vcc 0 sab_bias_ref
 XT0    a a_n yt0 yt0_n vb_light vcc 0 sab_cml_buf_x1
 
 * heavy load
-IHEAVY vcc iref_heavy 800u
+BHEAVY vcc iref_heavy I = 800u * v(ramp)
 XHEAVY iref_heavy vb_heavy vcc 0 sab_bias_ref
-.nodeset v(vb_light)=1.1 v(iref_light)=2.0 v(vb_heavy)=1.1 v(iref_heavy)=2.0
-XH1  a a_n yh1  yh1_n  vb_heavy vcc 0 sab_cml_buf_x1
-XH2  a a_n yh2  yh2_n  vb_heavy vcc 0 sab_cml_buf_x1
-XH3  a a_n yh3  yh3_n  vb_heavy vcc 0 sab_cml_buf_x1
-XH4  a a_n yh4  yh4_n  vb_heavy vcc 0 sab_cml_buf_x1
-XH5  a a_n yh5  yh5_n  vb_heavy vcc 0 sab_cml_buf_x1
-XH6  a a_n yh6  yh6_n  vb_heavy vcc 0 sab_cml_buf_x1
-XH7  a a_n yh7  yh7_n  vb_heavy vcc 0 sab_cml_buf_x1
-XH8  a a_n yh8  yh8_n  vb_heavy vcc 0 sab_cml_buf_x1
-XH9  a a_n yh9  yh9_n  vb_heavy vcc 0 sab_cml_buf_x1
-XH10 a a_n yh10 yh10_n vb_heavy vcc 0 sab_cml_buf_x1
-XH11 a a_n yh11 yh11_n vb_heavy vcc 0 sab_cml_buf_x1
-XH12 a a_n yh12 yh12_n vb_heavy vcc 0 sab_cml_buf_x1
-XH13 a a_n yh13 yh13_n vb_heavy vcc 0 sab_cml_buf_x1
-XH14 a a_n yh14 yh14_n vb_heavy vcc 0 sab_cml_buf_x1
-XH15 a a_n yh15 yh15_n vb_heavy vcc 0 sab_cml_buf_x1
-XH16 a a_n yh16 yh16_n vb_heavy vcc 0 sab_cml_buf_x1
-XH17 a a_n yh17 yh17_n vb_heavy vcc 0 sab_cml_buf_x1
-XH18 a a_n yh18 yh18_n vb_heavy vcc 0 sab_cml_buf_x1
-XH19 a a_n yh19 yh19_n vb_heavy vcc 0 sab_cml_buf_x1
-XH20 a a_n yh20 yh20_n vb_heavy vcc 0 sab_cml_buf_x1
-XH21 a a_n yh21 yh21_n vb_heavy vcc 0 sab_cml_buf_x1
-XH22 a a_n yh22 yh22_n vb_heavy vcc 0 sab_cml_buf_x1
-XH23 a a_n yh23 yh23_n vb_heavy vcc 0 sab_cml_buf_x1
-XH24 a a_n yh24 yh24_n vb_heavy vcc 0 sab_cml_buf_x1
-XH25 a a_n yh25 yh25_n vb_heavy vcc 0 sab_cml_buf_x1
-XH26 a a_n yh26 yh26_n vb_heavy vcc 0 sab_cml_buf_x1
-XH27 a a_n yh27 yh27_n vb_heavy vcc 0 sab_cml_buf_x1
-XH28 a a_n yh28 yh28_n vb_heavy vcc 0 sab_cml_buf_x1
-XH29 a a_n yh29 yh29_n vb_heavy vcc 0 sab_cml_buf_x1
-XH30 a a_n yh30 yh30_n vb_heavy vcc 0 sab_cml_buf_x1
-XH31 a a_n yh31 yh31_n vb_heavy vcc 0 sab_cml_buf_x1
-XH32 a a_n yh32 yh32_n vb_heavy vcc 0 sab_cml_buf_x1
+* 32 tail units as one instance of multiplicity 32
+XH   a a_n yh   yh_n   vb_heavy vcc 0 sab_cml_buf_x1 m=32
 
 .control
 set num_threads=1
-op
+
+* supply ramped to the operating point, as in the tail current bench
+dc VRAMP 0 1 0.04
+let last = length(v(ramp)) - 1
 
 * reference XQ1 and helper XQ2 of both references
 let vce = vector(4)
-let vce[0] = v(xlight.ref_c) - v(xlight.ref_e)
-let vce[1] = v(xlight.help_c) - v(vb_light)
-let vce[2] = v(xheavy.ref_c) - v(xheavy.ref_e)
-let vce[3] = v(xheavy.help_c) - v(vb_heavy)
+let vce[0] = (v(xlight.ref_c) - v(xlight.ref_e))[last]
+let vce[1] = (v(xlight.help_c) - v(vb_light))[last]
+let vce[2] = (v(xheavy.ref_c) - v(xheavy.ref_e))[last]
+let vce[3] = (v(xheavy.help_c) - v(vb_heavy))[last]
 let vce_max_v = vecmax(vce)
 print vce_max_v
 .endc

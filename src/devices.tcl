@@ -39,6 +39,47 @@ proc ::sab::devices::center {rect} {
 }
 
 # ----------------------------------------------------------------------------
+# Placement footprints on the grids
+# ----------------------------------------------------------------------------
+
+# Footprints are in placex sites across and mfg steps up, for
+# ::sab::grid::relplace.  An npn13G2 (Nx = 1) takes a column of 15 sites
+# and the height of its pSD; an rppd takes 3 sites and the height of its
+# pSD, rounded up to an even number of steps so that its centre stays on
+# the manufacturing grid.
+proc ::sab::devices::npn_footprint {} {
+    variable npn_shape
+    lassign [dict get $npn_shape psd] - y1 - y2
+    return [list 15 [::sab::grid::index mfg [expr {$y2 - $y1}]]]
+}
+
+proc ::sab::devices::rppd_footprint {l} {
+    set steps [::sab::grid::index mfg [expr {$l + 1.22}]]
+    if {$steps % 2} {
+        incr steps
+    }
+    return [list 3 $steps]
+}
+
+# Physical anchor of a placed footprint: the emitter centre of an npn13G2
+# (N or MX) or the centre of an rppd
+proc ::sab::devices::anchor {placement name kind} {
+    variable npn_shape
+    lassign [dict get $placement $name] x y w h
+    set left   [::sab::grid::phys placex $x]
+    set bottom [::sab::grid::phys mfg $y]
+    set center_x [expr {$left + $w * [::sab::grid::phys placex 1] / 2.0}]
+    lassign [dict get $npn_shape psd] - psd_y1 - psd_y2
+    switch -- $kind {
+        N      { set center_y [expr {$bottom - $psd_y1}] }
+        MX     { set center_y [expr {$bottom + $psd_y2}] }
+        rppd   { set center_y [expr {$bottom + $h * [::sab::grid::phys mfg 1] / 2.0}] }
+        default { error "devices: no anchor for kind '$kind'" }
+    }
+    return [list [expr {round($center_x * 1000) / 1000.0}] [expr {round($center_y * 1000) / 1000.0}]]
+}
+
+# ----------------------------------------------------------------------------
 # npn13G2 from the PCell GDS, kept read-only
 # ----------------------------------------------------------------------------
 
@@ -135,13 +176,26 @@ proc ::sab::devices::rppd {name x y w l} {
 # Tail unit: npn13G2 biased from VB, degeneration to VEE, collector resistor
 # ----------------------------------------------------------------------------
 
-# The npn is flipped so its base faces VB above and its collector faces the
-# degeneration below.  The collector is carried up the device's left side to
-# the bottom of the collector resistor; the caller joins the resistor's top.
-proc ::sab::devices::tail_unit {template prefix x row upper lower width_um collector_l degen_l} {
+# Placement of a tail unit named PREFIX: the npn flipped (MX) so its base
+# faces VB above and its collector faces the degeneration below, the
+# collector resistor centred above it and the degeneration centred below.
+proc ::sab::devices::place_tail {placement prefix collector_l degen_l args} {
+    set placement [::sab::grid::relplace $placement ${prefix}Q [npn_footprint] {*}$args]
+    set placement [::sab::grid::relplace $placement ${prefix}RC [rppd_footprint $collector_l] \
+        -ref ${prefix}Q -direction top -xy {0 590}]
+    set placement [::sab::grid::relplace $placement ${prefix}RE [rppd_footprint $degen_l] \
+        -ref ${prefix}Q -direction bottom -xy {0 -132}]
+    return $placement
+}
+
+# Draws a tail unit placed by place_tail.  The collector is carried up the
+# device's left side to the bottom of the collector resistor; the caller
+# joins the resistor's top.
+proc ::sab::devices::tail_unit {template placement prefix width_um collector_l degen_l} {
+    lassign [anchor $placement ${prefix}Q MX] x row
     set q  [npn X${prefix}Q $x $row MX]
-    set rc [rppd X${prefix}RC $x $upper $width_um $collector_l]
-    set re [rppd X${prefix}RE $x $lower $width_um $degen_l]
+    set rc [rppd X${prefix}RC {*}[anchor $placement ${prefix}RC rppd] $width_um $collector_l]
+    set re [rppd X${prefix}RE {*}[anchor $placement ${prefix}RE rppd] $width_um $degen_l]
 
     set vee_bottom [::sab::rails::rail_y $template vee_bottom]
     set vb         [::sab::rails::rail_y $template vb]

@@ -31,25 +31,32 @@ proc sab_bias_ref {template args} {
     set width [expr {$sites * [dict get $template site_width]}]
     ::sab::rails::frame $template $width
 
-    set row    11.0
-    set upper  18.5
-    set lower  5.6
-    set x_ref    [::sab::grid::phys m2 13]
-    set x_helper [::sab::grid::phys m2 28]
-    set x_iref   [::sab::grid::phys m2 21]
-    set x_bleed  [::sab::grid::phys m2 38]
+    # Placement: reference tail unit and helper in 15-site columns, the
+    # helper 90 steps higher so that both emitters line up, the bleed in a
+    # column of its own
+    set npn [::sab::devices::npn_footprint]
+    set placement [dict create]
+    set placement [::sab::devices::place_tail $placement R $ref_l $degen_l -xy {6 1444}]
+    set placement [::sab::grid::relplace $placement HQ $npn -ref RQ -direction right -xy {0 90}]
+    set placement [::sab::grid::relplace $placement HR [::sab::devices::rppd_footprint $helper_l] \
+        -ref HQ -direction top -xy {0 352}]
+    set placement [::sab::grid::relplace $placement BR [::sab::devices::rppd_footprint $bleed_l] \
+        -ref HQ -direction right -xy {1 0}]
 
     set vcc_top    [::sab::rails::rail_y $template vcc_top]
     set vee_bottom [::sab::rails::rail_y $template vee_bottom]
     set vb         [::sab::rails::rail_y $template vb]
 
     # Reference tail unit
-    set tail [::sab::devices::tail_unit $template R $x_ref $row $upper $lower $width_um $ref_l $degen_l]
+    set tail [::sab::devices::tail_unit $template $placement R $width_um $ref_l $degen_l]
     set rr [dict get $tail collector_resistor]
+    set x_ref [dict get [dict get $tail npn] x]
+    set x_iref [expr {$x_ref + 8 * [dict get $template m2_pitch]}]
 
     # Beta helper and its collector resistor to VCC
+    lassign [::sab::devices::anchor $placement HQ N] x_helper row
     set qh [::sab::devices::npn XHQ $x_helper $row N]
-    set rh [::sab::devices::rppd XHR $x_helper $upper $width_um $helper_l]
+    set rh [::sab::devices::rppd XHR {*}[::sab::devices::anchor $placement HR rppd] $width_um $helper_l]
     lassign [dict get $rh top] - top_y1 - top_y2
     lassign [dict get $rh bottom] - bottom_y1 - bottom_y2
     lassign [dict get $qh collector] - collector_y1 - -
@@ -75,7 +82,7 @@ proc sab_bias_ref {template args} {
     ::sab::draw::wire m3 0.5 $rr_x $rr_y $x_iref $rr_y
 
     # Bleed from VB to VEE
-    set bleed_y [expr {$lower - 0.9 + $bleed_l / 2.0 + 0.61}]
+    lassign [::sab::devices::anchor $placement BR rppd] x_bleed bleed_y
     set rb [::sab::devices::rppd XBR $x_bleed $bleed_y $width_um $bleed_l]
     lassign [::sab::devices::center [dict get $rb top]] - rb_top_y
     lassign [::sab::devices::center [dict get $rb bottom]] - rb_bottom_y

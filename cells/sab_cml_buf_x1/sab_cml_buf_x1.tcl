@@ -26,21 +26,29 @@ proc sab_cml_buf_x1 {template args} {
 
     ::sab::rails::frame $template $width
 
-    # Placement: pair and tail in one row, loads and series resistor above,
-    # degeneration below the tail
-    set row   11.0
-    set upper 18.5
-    set lower 5.6
-    set x1 [::sab::grid::phys m2 13]
-    set x2 [::sab::grid::phys m2 28]
-    set x3 [::sab::grid::phys m2 43]
+    # Placement: pair and tail unit in one row of 15-site columns, loads
+    # centred above the pair.  The tail sits 90 steps lower so that its
+    # flipped emitter lines up with the pair's.
+    set npn [::sab::devices::npn_footprint]
+    set placement [dict create]
+    set placement [::sab::grid::relplace $placement Q1 $npn -xy {6 1534}]
+    set placement [::sab::grid::relplace $placement Q2 $npn -ref Q1 -direction right]
+    set placement [::sab::devices::place_tail $placement T $series_l $degen_l -ref Q2 -direction right -xy {0 -90}]
+    foreach {load pair} {RL1 Q1 RL2 Q2} {
+        set placement [::sab::grid::relplace $placement $load [::sab::devices::rppd_footprint $load_l] \
+            -ref $pair -direction top -xy {0 500}]
+    }
 
-    set q1 [::sab::devices::npn XQ1 $x1 $row N]
-    set q2 [::sab::devices::npn XQ2 $x2 $row N]
-    set rl1 [::sab::devices::rppd XRL1 $x1 $upper $width_um $load_l]
-    set rl2 [::sab::devices::rppd XRL2 $x2 $upper $width_um $load_l]
-    set tail [::sab::devices::tail_unit $template T $x3 $row $upper $lower $width_um $series_l $degen_l]
+    set q1  [::sab::devices::npn XQ1 {*}[::sab::devices::anchor $placement Q1 N] N]
+    set q2  [::sab::devices::npn XQ2 {*}[::sab::devices::anchor $placement Q2 N] N]
+    set rl1 [::sab::devices::rppd XRL1 {*}[::sab::devices::anchor $placement RL1 rppd] $width_um $load_l]
+    set rl2 [::sab::devices::rppd XRL2 {*}[::sab::devices::anchor $placement RL2 rppd] $width_um $load_l]
+    set tail [::sab::devices::tail_unit $template $placement T $width_um $series_l $degen_l]
     set rs [dict get $tail collector_resistor]
+    set x1  [dict get $q1 x]
+    set x2  [dict get $q2 x]
+    set row [dict get $q1 y]
+    set lower [dict get [dict get $tail degeneration] y]
 
     set vcc_top [::sab::rails::rail_y $template vcc_top]
     set vb      [::sab::rails::rail_y $template vb]
