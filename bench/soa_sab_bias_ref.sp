@@ -8,35 +8,31 @@ soa_sab_bias_ref safe operating area bench
 * tail unit and one feeding 32.
 
 * supply and held inputs
-VRAMP ramp 0 1
-BVCC  vcc  0 V = {vdd} * v(ramp)
+VCC   vcc  0 {vdd}
 VA    a    0 {vdd}
 VAN   a_n  0 {vdd - 0.3}
 
 * light load
-BLIGHT vcc iref_light I = 800u * v(ramp)
+ILIGHT vcc iref_light 800u
 XLIGHT iref_light vb_light vcc 0 sab_bias_ref
 XT0    a a_n yt0 yt0_n vb_light vcc 0 sab_cml_buf_x1
 
 * heavy load
-BHEAVY vcc iref_heavy I = 800u * v(ramp)
+IHEAVY vcc iref_heavy 800u
 XHEAVY iref_heavy vb_heavy vcc 0 sab_bias_ref
 * 32 tail units as one instance of multiplicity 32
 XH   a a_n yh   yh_n   vb_heavy vcc 0 sab_cml_buf_x1 m=32
 
 .control
 set num_threads=1
-
-* supply ramped to the operating point, as in the tail current bench
-dc VRAMP 0 1 0.04
-let last = length(v(ramp)) - 1
+op
 
 * reference XQ1 and helper XQ2 of both references
 let vce = vector(4)
-let vce[0] = (v(xlight.ref_c) - v(xlight.ref_e))[last]
-let vce[1] = (v(xlight.help_c) - v(vb_light))[last]
-let vce[2] = (v(xheavy.ref_c) - v(xheavy.ref_e))[last]
-let vce[3] = (v(xheavy.help_c) - v(vb_heavy))[last]
+let vce[0] = v(xlight.ref_c) - v(xlight.ref_e)
+let vce[1] = v(xlight.help_c) - v(vb_light)
+let vce[2] = v(xheavy.ref_c) - v(xheavy.ref_e)
+let vce[3] = v(xheavy.help_c) - v(vb_heavy)
 let vce_max_v = vecmax(vce)
 print vce_max_v
 .endc

@@ -4,10 +4,9 @@ soa_sab_cml_buf_x1 safe operating area bench
 * ============================================================================
 
 * supply and bias
-VRAMP ramp 0   1
-BVCC  vcc  0   V = {vdd} * v(ramp)
-BIREF vcc  iref I = 800u * v(ramp)
-XREF  iref vb vcc 0 sab_bias_ref
+VCC  vcc  0   {vdd}
+IREF vcc  iref 800u
+XREF iref vb vcc 0 sab_bias_ref
 
 * input levels
 VHI  hi   0 {vdd}
@@ -19,33 +18,30 @@ XS0  lo hi y0 y0_n vb vcc 0 sab_cml_buf_x1
 
 .control
 set num_threads=1
-
-* supply ramped to the operating point, as in the tail current bench
-dc VRAMP 0 1 0.04
-let last = length(v(ramp)) - 1
+op
 
 * collector-emitter, every device
 let vce = vector(6)
-let vce[0] = (v(y1_n) - v(xs1.com))[last]
-let vce[1] = (v(y1) - v(xs1.com))[last]
-let vce[2] = (v(xs1.sink) - v(xs1.degen))[last]
-let vce[3] = (v(y0_n) - v(xs0.com))[last]
-let vce[4] = (v(y0) - v(xs0.com))[last]
-let vce[5] = (v(xs0.sink) - v(xs0.degen))[last]
+let vce[0] = v(y1_n) - v(xs1.com)
+let vce[1] = v(y1) - v(xs1.com)
+let vce[2] = v(xs1.sink) - v(xs1.degen)
+let vce[3] = v(y0_n) - v(xs0.com)
+let vce[4] = v(y0) - v(xs0.com)
+let vce[5] = v(xs0.sink) - v(xs0.degen)
 let vce_max_v = vecmax(vce)
 print vce_max_v
 
 * forward base-collector, switching pair only
 let vbc = vector(4)
-let vbc[0] = (v(hi) - v(y1_n))[last]
-let vbc[1] = (v(lo) - v(y1))[last]
-let vbc[2] = (v(lo) - v(y0_n))[last]
-let vbc[3] = (v(hi) - v(y0))[last]
+let vbc[0] = v(hi) - v(y1_n)
+let vbc[1] = v(lo) - v(y1)
+let vbc[2] = v(lo) - v(y0_n)
+let vbc[3] = v(hi) - v(y0)
 let vbc_max_v = vecmax(vbc)
 print vbc_max_v
 
 * Y high in state 1 and low in state 0
-let swing_dc_mv = ((v(y1) - v(y1_n)) - (v(y0) - v(y0_n)))[last] * 1e3
+let swing_dc_mv = ((v(y1) - v(y1_n)) - (v(y0) - v(y0_n))) * 1e3
 print swing_dc_mv
 .endc
 

@@ -141,9 +141,12 @@ served, in the sizing runs of the first two cells.
      - With VCC on and IREF off, tails and the helper see more than 1.8 V collector-emitter.
      - still open
      - Held: 2.43 V on the tails and 2.625 V on the helper at 2.625 V, 125 C with the bleed
-       holding VB at 0 V. At ss and sf with 33 tails the helper's base floats and it conducts
-       about 190 uA at 1.94 V. The README states that IREF must flow before VCC exceeds 1.5 V.
-       The ramp bench is not written yet (``review:case3_iref_off``).
+       holding VB at 0 V (schematic). The suggested order, IREF first and VCC after, fails too:
+       the own row power_up_vce ramps VCC with IREF already flowing and the reference device
+       reaches 1.61 to 1.88 V over the box on the extracted netlists, because the helper
+       saturates while VCC is low. A schematic ramp of VCC and IREF together gives 1.55 V at
+       125 C. No safe sequence is established (``sab:spec:power_up_vce``,
+       ``review:case3_iref_off``).
    * - 4
      - VEE drop across a block cuts tail current and swing.
      - not built yet

@@ -1,0 +1,43 @@
+soa_power_up supply ramp with IREF already flowing
+* ============================================================================
+* soa_power_up.sp    Collector-emitter voltages while VCC ramps up
+* ============================================================================
+
+* IREF comes from a source of its own that is up before VCC, as the
+* library requires.  VCC is then ramped from 0 to vdd and the largest
+* collector-emitter voltage of every npn13G2 over the ramp is taken.
+
+* IREF from its own supply
+VEXT  vext 0    {vdd}
+IREF  vext iref 800u
+
+* ramped VCC
+VRAMP ramp 0    1
+BVCC  vcc  0    V = {vdd} * v(ramp)
+XREF  iref vb vcc 0 sab_bias_ref
+
+* one buffer in each input state, inputs following VCC
+BHI   hi   0    V = v(vcc)
+BLO   lo   0    V = max(v(vcc) - 0.3, 0)
+XS1   hi lo y1 y1_n vb vcc 0 sab_cml_buf_x1
+XS0   lo hi y0 y0_n vb vcc 0 sab_cml_buf_x1
+
+.control
+set num_threads=1
+dc VRAMP 0 1 0.02
+
+* every device over the whole ramp
+let vce = vector(8)
+let vce[0] = vecmax(v(xref.ref_c) - v(xref.ref_e))
+let vce[1] = vecmax(v(xref.help_c) - v(vb))
+let vce[2] = vecmax(v(y1_n) - v(xs1.com))
+let vce[3] = vecmax(v(y1) - v(xs1.com))
+let vce[4] = vecmax(v(xs1.sink) - v(xs1.degen))
+let vce[5] = vecmax(v(y0_n) - v(xs0.com))
+let vce[6] = vecmax(v(y0) - v(xs0.com))
+let vce[7] = vecmax(v(xs0.sink) - v(xs0.degen))
+let vce_max_v = vecmax(vce)
+print vce_max_v
+.endc
+
+.end

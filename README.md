@@ -59,5 +59,7 @@ The cells drawn so far are listed below. The rest of the plan is listed in `sign
 | sab_bias_ref | VB for the tail units from IREF (0.8 mA in) | IREF VB VCC VEE |
 | sab_cml_buf_x1 | Y = A, one 0.8 mA tail unit | A A_N Y Y_N VB VCC VEE |
 
-IREF must flow before VCC rises above 1.5 V and until it falls below that again, because the
-tail devices otherwise see the full supply across collector and emitter.
+The collector-emitter limit of 1.5 V is met in steady operation only. With IREF off and VCC up
+the tail devices carry no current and see nearly the full supply, and with IREF flowing while VCC
+ramps up the reference device exceeds the limit (`signoff/pending`, row power_up_vce). No
+power-up sequence is specified yet.
