@@ -7,12 +7,19 @@ namespace eval ::sab::sizing {
     # ------------------------------------------------------------------------
     # rppd model at b = 0, 25 C
     # ------------------------------------------------------------------------
+    # The kit's subcircuit widens w by 0.006 um and its r3_cmc card adds the
+    # same again, so ngspice reads about 0.45 % below this formula (373.3
+    # against 375.0 ohm at w 1, l 1.18).  Sizes are set from this formula and
+    # the swing is judged by simulation.
     variable rsh_typ           260.0
     variable rsh_bcs           234.0
     variable rsh_wcs           286.0
     variable width_offset_um   0.006
     variable end_ohm_um        35.0
-    variable grid_nm           5
+
+    # Magic's rppd generator draws lengths and widths in 0.01 um steps, so a
+    # length on the 5 nm grid between them would not be drawn as asked
+    variable grid_nm           10
 
     # ------------------------------------------------------------------------
     # Argument ranges

@@ -89,26 +89,26 @@ test sizing-2.7 {negative sheet resistance fails} -body {
 # ----------------------------------------------------------------------------
 
 # 375 ohm at w 1 um, typical: (375 - 70) * 1.006 / 260 = 306.83 / 260
-#   = 1.18012 um, nearest 5 nm step 1.180 (rounded down)
+#   = 1.18012 um, nearest 0.01 um step 1.18 (rounded down)
 test sizing-3.1 {375 ohm at w 1 typical is 1.18 um} -body {
     ::sab::sizing::rppd_length 375 1
 } -result 1.18
 
-# 375 ohm at w 1 um, res_wcs: 305 * 1.006 / 286 = 1.07283 um, nearest 1.075
-# (rounded up)
-test sizing-3.2 {375 ohm at w 1 worst case is 1.075 um} -body {
+# 375 ohm at w 1 um, res_wcs: 305 * 1.006 / 286 = 1.07283 um, nearest
+# 0.01 um step 1.07 (rounded down)
+test sizing-3.2 {375 ohm at w 1 worst case is 1.07 um} -body {
     ::sab::sizing::rppd_length 375 1 286
-} -result 1.075
+} -result 1.07
 
 # 375 ohm at w 1 um, res_bcs: 305 * 1.006 / 234 = 1.31124 um, nearest 1.31
 test sizing-3.3 {375 ohm at w 1 best case is 1.31 um} -body {
     ::sab::sizing::rppd_length 375 1 234
 } -result 1.31
 
-# 198 ohm: 128 * 1.006 / 260 = 0.49526 um, snapped 0.495
+# 197 ohm: 127 * 1.006 / 260 = 0.49139 um, snapped 0.49
 test sizing-3.4 {length just below 0.5 um fails, not clamped} -body {
-    ::sab::sizing::rppd_length 198 1
-} -returnCodes error -match glob -result {rppd length 0.4953 um for 198 ohm at w 1 um is out of range*}
+    ::sab::sizing::rppd_length 197 1
+} -returnCodes error -match glob -result {rppd length 0.4914 um for 197 ohm at w 1 um is out of range*}
 
 # 199.3 ohm: 129.3 * 1.006 / 260 = 0.50029 um, snapped 0.5
 test sizing-3.5 {length at 0.5 um passes} -body {
