@@ -28,13 +28,13 @@ LAYERS = {
     "Metal3":     (30, 0),
     "NWell":      (31, 0),
     "nBuLay":     (32, 0),
-    "PolyRes":    (52, 0),
-    "RES":        (128, 0),
+    "HeatRes":    (52, 0),
+    "PolyRes":    (128, 0),
     "prBoundary": (189, 4),
 }
 
 # Any shape on these marks a device in the hierarchy
-DEVICE_LAYERS = ("TRANS", "RES", "PolyRes")
+DEVICE_LAYERS = ("TRANS", "PolyRes", "HeatRes")
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 

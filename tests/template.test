@@ -7,6 +7,20 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
+
+# The shipped template with one value's line taken out, written to a
+# temporary file so that it follows every change of the template
+proc without_line {name} {
+    set channel [open [file join $::root tech template.tcl] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines "^\\s*variable\\s+$name\\s"]
+    if {[llength $kept] != [llength $lines] - 1} {
+        error "template has no single line for $name"
+    }
+    set path [::tcltest::makeFile [join $kept \n] template_without_$name.tcl]
+    return $path
+}
 source [file join $root src template.tcl]
 
 proc dump {path} {
@@ -59,7 +73,7 @@ test template-2.3 {value with a unit fails} -body {
 } -returnCodes error -match glob -result {template: site_width in * is not a number: '0.48um'}
 
 test template-2.4 {missing key fails} -body {
-    ::sab::template::read_file [file join $cases template_no_m3_offset.tcl]
+    ::sab::template::read_file [without_line m3_offset]
 } -returnCodes error -match glob -result {template: * has no value for m3_offset}
 
 test template-2.5 {command outside the safe set fails} -body {
