@@ -11,7 +11,8 @@ namespace eval ::sab::template {
         vb_width vb_center pin_width device_space vcc_typ vcc_slow
         vcc_soa_max temp_soa_min temp_soa_max swing_leg swing_diff_min
         vce_max vbc_fwd_max vbe_cold vbe_typ vbe_hot tail_degen_drop
-        tail_series_drop tail_ua tail_nx degen_ohm
+        tail_series_drop two_level_vce_min l1_drive l1_out_zero
+        l1_out_one l2_out_zero l2_out_one tail_ua tail_nx degen_ohm
     }
 }
 

@@ -84,6 +84,18 @@ namespace eval ::sab::template {
     variable vbe_hot           0.79
     variable tail_degen_drop   0.20
     variable tail_series_drop  0.30
+    variable two_level_vce_min 0.33
+
+    # ------------------------------------------------------------------------
+    # Port levels, V below VCC
+    # ------------------------------------------------------------------------
+    # L1 inputs are driven between VCC - l1_drive and VCC.  Outputs are
+    # judged by their highest 0 and lowest 1; L2 is the follower's output.
+    variable l1_drive          0.30
+    variable l1_out_zero       0.25
+    variable l1_out_one        0.05
+    variable l2_out_zero       1.05
+    variable l2_out_one        0.85
 
     # ------------------------------------------------------------------------
     # Tail unit
