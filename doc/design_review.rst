@@ -9,8 +9,9 @@ The plan of the library was examined for faults in ordinary operation, at its li
 changes, and in its budgets. Each finding below is listed with its failing case, its severity,
 the fix taken into the design, and the test or run that covers it. Where the part is not built
 yet, the table names the test that will cover it and the row of ``signoff/pending`` that holds
-it. Figures from the schematic-level sizing runs name that run; figures from ``signoff run``
-name the check.
+it. Figures marked schematic come from ngspice runs of the two cells' schematics with the kit's
+models, made while sizing them; those decks are not kept in the repository. All other figures
+come from the ``spec`` check of ``signoff run signoff/sab.toml`` on the extracted netlists.
 
 2. Findings of the first review
 ===============================
@@ -34,7 +35,7 @@ The twelve findings of the first review are dispositioned in the table below.
      - A series collector rppd of about 0.3 V drop in every one-level tail (1.18 um, 375 ohm in
        sab_cml_buf_x1) and in the helper (2.70 um). The base-collector limit applies to switching
        and follower devices only.
-     - ``spec`` rows buf_x1_vce and bias_ref_vce over the box: 1.362 V and 1.384 V at most on
+     - ``spec`` rows buf_x1_vce and bias_ref_vce over the box: 1.362 V and 1.382 V at most on
        the extracted netlists. Two-level tails: pending with sab_cml_latch_x1
        (``sab:spec:latch_x1_*``).
    * - 2
@@ -43,7 +44,7 @@ The twelve findings of the first review are dispositioned in the table below.
      - serious
      - Reference collector rppd of 2.15 um (about 0.5 V drop). The AND's dummy upper device is
        part of its recipe.
-     - ``spec`` row bias_ref_vce: 1.384 V at sf, -40 C, 2.375 V. AND: ``sab:spec:and2_x1_*``.
+     - ``spec`` row bias_ref_vce: 1.382 V at sf, -40 C, 2.375 V. AND: ``sab:spec:and2_x1_*``.
    * - 3
      - The two-latch divider's DC point is metastable, so its phase after power-up follows
        numerical noise.
@@ -114,7 +115,7 @@ The twelve findings of the first review are dispositioned in the table below.
 =============================
 
 The four cases of the second review were run at schematic level, at one corner where that
-served, in the sizing runs of the first two cells.
+served, in the sizing runs of the first two cells, and case 3 again on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -133,10 +134,11 @@ served, in the sizing runs of the first two cells.
    * - 2
      - The beta helper exceeds 1.5 V when VB feeds few tails.
      - fixed
-     - Held: 1.639 V at tt, 2.625 V, 125 C with VB feeding one tail and no bleed. A 9.80 um rppd
-       bleed from VB to VEE (about 0.4 mA) sets the helper's current. With it, 1.354 V with one
-       tail and 1.303 V with 33. The ``soa_sab_bias_ref`` bench runs a lightly and a heavily
-       loaded reference side by side over the box.
+     - Held (schematic): 1.639 V at tt, 2.625 V, 125 C with VB feeding one tail and no bleed.
+       A 9.80 um rppd bleed from VB to VEE (about 0.4 mA) now sets the helper's current, which
+       gives 1.354 V with one tail and 1.303 V with 33 (schematic). The ``soa_sab_bias_ref``
+       bench runs a lightly and a heavily loaded reference side by side over the box, 1.382 V
+       at most on the extracted netlists.
    * - 3
      - With VCC on and IREF off, tails and the helper see more than 1.8 V collector-emitter.
      - still open
