@@ -197,8 +197,7 @@ proc ::sab::devices::tail_unit {template placement prefix width_um collector_l d
     set rc [rppd X${prefix}RC {*}[anchor $placement ${prefix}RC rppd] $width_um $collector_l]
     set re [rppd X${prefix}RE {*}[anchor $placement ${prefix}RE rppd] $width_um $degen_l]
 
-    set vee_bottom [::sab::rails::rail_y $template vee_bottom]
-    set vb         [::sab::rails::rail_y $template vb]
+    set vb [::sab::rails::rail_y $template vb]
 
     # Collector up the left side
     lassign [dict get $q collector] c_x1 c_y1 c_x2 c_y2
@@ -220,10 +219,36 @@ proc ::sab::devices::tail_unit {template placement prefix width_um collector_l d
     # Emitter through the degeneration to VEE, crossing the VCC rail on Metal2
     lassign [dict get $q emitter] - e_y1 - -
     lassign [center [dict get $re top]] - re_top_y
-    lassign [center [dict get $re bottom]] - re_bottom_y
     ::sab::draw::rect m2 [expr {$x - 0.4}] $re_top_y [expr {$x + 0.4}] [expr {$e_y1 + 0.3}]
-    ::sab::draw::rect m2 [expr {$x - 0.4}] [expr {$vee_bottom - 0.5}] [expr {$x + 0.4}] $re_bottom_y
-    ::sab::draw::rect via1 [expr {$x - 0.3}] [expr {$vee_bottom - 0.4}] [expr {$x + 0.3}] [expr {$vee_bottom + 0.4}]
+    drop_to_vee $template $re
 
     return [dict create npn $q collector_resistor $rc degeneration $re]
+}
+
+# ----------------------------------------------------------------------------
+# Shared wiring
+# ----------------------------------------------------------------------------
+
+# Collector of an unflipped npn up to the bottom of the resistor above it,
+# and the resistor's top up to the upper VCC rail, both on Metal1
+proc ::sab::devices::collector_load {template q r} {
+    set x [dict get $q x]
+    set vcc_top [::sab::rails::rail_y $template vcc_top]
+    lassign [dict get $r top] - top_y1 - top_y2
+    lassign [dict get $r bottom] - bottom_y1 - bottom_y2
+    lassign [dict get $q collector] - collector_y1 - -
+    ::sab::draw::rect m1 [expr {$x - 0.4}] [expr {($top_y1 + $top_y2) / 2.0}] \
+        [expr {$x + 0.4}] [expr {$vcc_top + 0.5}]
+    ::sab::draw::rect m1 [expr {$x - 0.4}] $collector_y1 \
+        [expr {$x + 0.4}] [expr {($bottom_y1 + $bottom_y2) / 2.0}]
+}
+
+# Metal2 from a resistor's bottom head down across the VCC rail to the
+# lower VEE rail
+proc ::sab::devices::drop_to_vee {template r} {
+    set x [dict get $r x]
+    set vee_bottom [::sab::rails::rail_y $template vee_bottom]
+    lassign [center [dict get $r bottom]] - bottom_y
+    ::sab::draw::rect m2 [expr {$x - 0.4}] [expr {$vee_bottom - 0.5}] [expr {$x + 0.4}] $bottom_y
+    ::sab::draw::rect via1 [expr {$x - 0.3}] [expr {$vee_bottom - 0.4}] [expr {$x + 0.3}] [expr {$vee_bottom + 0.4}]
 }

@@ -176,3 +176,18 @@ proc ::sab::rails::frame {template width} {
     vb_rail      $template $width
     jumpers      $template $width
 }
+
+# ----------------------------------------------------------------------------
+# Supply and bias ports
+# ----------------------------------------------------------------------------
+
+# VB, VCC and VEE labelled on the lower rails, numbered from index on
+proc ::sab::rails::supply_pins {template width index vb_direction} {
+    set vb     [rail_y $template vb]
+    set half   [expr {[dict get $template vb_width] / 2.0}]
+    set offset [dict get $template vcc_rail_offset]
+    ::sab::draw::pin VB m3 0 [expr {$vb - $half}] $width [expr {$vb + $half}] $index $vb_direction signal
+    ::sab::draw::pin VCC m1 0 $offset $width [expr {$offset + [dict get $template vcc_rail_width]}] \
+        [incr index] inout power
+    ::sab::draw::pin VEE m1 0 0 $width [dict get $template vee_rail_width] [incr index] inout ground
+}

@@ -43,9 +43,7 @@ proc sab_bias_ref {template args} {
     set placement [::sab::grid::relplace $placement BR [::sab::devices::rppd_footprint $bleed_l] \
         -ref HQ -direction right -xy {1 0}]
 
-    set vcc_top    [::sab::rails::rail_y $template vcc_top]
-    set vee_bottom [::sab::rails::rail_y $template vee_bottom]
-    set vb         [::sab::rails::rail_y $template vb]
+    set vb [::sab::rails::rail_y $template vb]
 
     # Reference tail unit
     set tail [::sab::devices::tail_unit $template $placement R $width_um $ref_l $degen_l]
@@ -57,13 +55,7 @@ proc sab_bias_ref {template args} {
     lassign [::sab::devices::anchor $placement HQ N] x_helper row
     set qh [::sab::devices::npn XHQ $x_helper $row N]
     set rh [::sab::devices::rppd XHR {*}[::sab::devices::anchor $placement HR rppd] $width_um $helper_l]
-    lassign [dict get $rh top] - top_y1 - top_y2
-    lassign [dict get $rh bottom] - bottom_y1 - bottom_y2
-    lassign [dict get $qh collector] - collector_y1 - -
-    ::sab::draw::rect m1 [expr {$x_helper - 0.4}] [expr {($top_y1 + $top_y2) / 2.0}] \
-        [expr {$x_helper + 0.4}] [expr {$vcc_top + 0.5}]
-    ::sab::draw::rect m1 [expr {$x_helper - 0.4}] $collector_y1 \
-        [expr {$x_helper + 0.4}] [expr {($bottom_y1 + $bottom_y2) / 2.0}]
+    ::sab::devices::collector_load $template $qh $rh
 
     # Helper emitter drives VB
     lassign [dict get $qh emitter] - - - emitter_y2
@@ -85,18 +77,11 @@ proc sab_bias_ref {template args} {
     lassign [::sab::devices::anchor $placement BR rppd] x_bleed bleed_y
     set rb [::sab::devices::rppd XBR $x_bleed $bleed_y $width_um $bleed_l]
     lassign [::sab::devices::center [dict get $rb top]] - rb_top_y
-    lassign [::sab::devices::center [dict get $rb bottom]] - rb_bottom_y
     ::sab::draw::via2 $x_bleed $rb_top_y
     ::sab::draw::wire m3 0.5 $x_bleed $rb_top_y $x_bleed $vb
-    ::sab::draw::rect m2 [expr {$x_bleed - 0.4}] [expr {$vee_bottom - 0.5}] [expr {$x_bleed + 0.4}] $rb_bottom_y
-    ::sab::draw::rect via1 [expr {$x_bleed - 0.3}] [expr {$vee_bottom - 0.4}] \
-        [expr {$x_bleed + 0.3}] [expr {$vee_bottom + 0.4}]
+    ::sab::devices::drop_to_vee $template $rb
 
     # Ports
     ::sab::draw::pin IREF m2 [expr {$x_iref - 0.12}] $base_y [expr {$x_iref + 0.12}] $rr_y 1 input signal
-    set half_vb [expr {[dict get $template vb_width] / 2.0}]
-    ::sab::draw::pin VB m3 0 [expr {$vb - $half_vb}] $width [expr {$vb + $half_vb}] 2 output signal
-    set offset [dict get $template vcc_rail_offset]
-    ::sab::draw::pin VCC m1 0 $offset $width [expr {$offset + [dict get $template vcc_rail_width]}] 3 inout power
-    ::sab::draw::pin VEE m1 0 0 $width [dict get $template vee_rail_width] 4 inout ground
+    ::sab::rails::supply_pins $template $width 2 output
 }

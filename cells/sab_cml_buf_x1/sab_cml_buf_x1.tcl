@@ -50,20 +50,9 @@ proc sab_cml_buf_x1 {template args} {
     set row [dict get $q1 y]
     set lower [dict get [dict get $tail degeneration] y]
 
-    set vcc_top [::sab::rails::rail_y $template vcc_top]
-    set vb      [::sab::rails::rail_y $template vb]
-
     # Loads to VCC and to the collectors
-    foreach {q r} [list $q1 $rl1 $q2 $rl2] {
-        set x [dict get $q x]
-        lassign [dict get $r top] - top_y1 - top_y2
-        lassign [dict get $r bottom] - bottom_y1 - bottom_y2
-        lassign [dict get $q collector] - collector_y1 - -
-        ::sab::draw::rect m1 [expr {$x - 0.4}] [expr {($top_y1 + $top_y2) / 2.0}] \
-            [expr {$x + 0.4}] [expr {$vcc_top + 0.5}]
-        ::sab::draw::rect m1 [expr {$x - 0.4}] $collector_y1 \
-            [expr {$x + 0.4}] [expr {($bottom_y1 + $bottom_y2) / 2.0}]
-    }
+    ::sab::devices::collector_load $template $q1 $rl1
+    ::sab::devices::collector_load $template $q2 $rl2
 
     # Inputs: base strip carried out past the emitter's Metal2
     foreach {q pin} [list $q1 A $q2 A_N] {
@@ -101,11 +90,5 @@ proc sab_cml_buf_x1 {template args} {
         ::sab::draw::pin $pin m2 [expr {$x - 0.12}] [expr {$row + 3.9}] [expr {$x + 0.12}] $bottom_y2 $index output signal
         incr index
     }
-    set half_vb [expr {[dict get $template vb_width] / 2.0}]
-    ::sab::draw::pin VB m3 0 [expr {$vb - $half_vb}] $width [expr {$vb + $half_vb}] $index input signal
-    incr index
-    set offset [dict get $template vcc_rail_offset]
-    ::sab::draw::pin VCC m1 0 $offset $width [expr {$offset + [dict get $template vcc_rail_width]}] $index inout power
-    incr index
-    ::sab::draw::pin VEE m1 0 0 $width [dict get $template vee_rail_width] $index inout ground
+    ::sab::rails::supply_pins $template $width $index input
 }
