@@ -46,7 +46,7 @@ build/gds/%.gds: build/magic/%.gds src/finish_gds.py
 	@mkdir -p build/gds
 	$(PYTHON) src/finish_gds.py $< $@
 
-build/lef/%.lef: build/magic/%.lef src/finish_lef.tcl
+build/lef/%.lef: build/magic/%.lef src/finish_lef.tcl src/template.tcl tech/template.tcl
 	@mkdir -p build/lef
 	tclsh src/finish_lef.tcl $< $@
 

@@ -4,7 +4,7 @@
 
 namespace eval ::sab::devices {
     variable npn_loaded [dict create]
-    variable rppd_cells [dict create]
+    variable generated_cells [dict create]
 
     # npn13G2, Nx = 1, from the kit's PCell: terminals about the emitter
     # centre, in um (Nx = 1 only)
@@ -59,6 +59,17 @@ proc ::sab::devices::rppd_footprint {l} {
         incr steps
     }
     return [list 3 $steps]
+}
+
+# An rsil takes the sites that its salicide block spans and the height of
+# that block, rounded as for rppd
+proc ::sab::devices::rsil_footprint {w l} {
+    set sites [expr {int(ceil(($w + 0.36) / [::sab::grid::phys placex 1] - 1e-9))}]
+    set steps [::sab::grid::index mfg [expr {$l + 1.06}]]
+    if {$steps % 2} {
+        incr steps
+    }
+    return [list $sites $steps]
 }
 
 # Physical anchor of a placed footprint: the emitter centre of an npn13G2
@@ -124,20 +135,21 @@ proc ::sab::devices::npn {name x y {orient N}} {
 }
 
 # ----------------------------------------------------------------------------
-# rppd from Magic's generator, placed by its centre
+# Devices from Magic's generators, placed by their centre
 # ----------------------------------------------------------------------------
 
-# The generator's cell is made once for each size and then placed with
-# getcell, because gencell's own placement point is not the device centre.
-proc ::sab::devices::rppd_cell {w l} {
-    variable rppd_cells
-    set key [format "%.3f_%.3f" $w $l]
-    if {[dict exists $rppd_cells $key]} {
-        return [dict get $rppd_cells $key]
+# The generator's cell is made once for each device and size and then
+# placed with getcell, because gencell's own placement point is not the
+# device centre.
+proc ::sab::devices::generated_cell {device args} {
+    variable generated_cells
+    set key [join [concat $device $args] _]
+    if {[dict exists $generated_cells $key]} {
+        return [dict get $generated_cells $key]
     }
     set before [cellname list allcells]
     box 0um 0um 0um 0um
-    magic::gencell sg13g2::rppd sab_scratch w $w l $l bar 0 guard 0
+    magic::gencell sg13g2::$device sab_scratch {*}$args
     set made {}
     foreach cell [cellname list allcells] {
         if {[lsearch -exact $before $cell] < 0} {
@@ -145,22 +157,26 @@ proc ::sab::devices::rppd_cell {w l} {
         }
     }
     if {[llength $made] != 1} {
-        error "devices: rppd generator made '$made' for w $w l $l"
+        error "devices: $device generator made '$made' for $args"
     }
     select cell sab_scratch
     delete
     select clear
-    dict set rppd_cells $key [lindex $made 0]
+    dict set generated_cells $key [lindex $made 0]
     return [lindex $made 0]
+}
+
+proc ::sab::devices::place_generated {name cell x y} {
+    getcell $cell child 0 0 parent [::sab::draw::fmt $x] [::sab::draw::fmt $y]
+    identify $name
+    select clear
 }
 
 # Vertical rppd centred at (x, y).  The heads are the Metal1 and Metal2
 # terminal pads; head 1 is the top one.
 proc ::sab::devices::rppd {name x y w l} {
-    set cell [rppd_cell $w $l]
-    getcell $cell child 0 0 parent [::sab::draw::fmt $x] [::sab::draw::fmt $y]
-    identify $name
-    select clear
+    set cell [generated_cell rppd w [format %.3f $w] l [format %.3f $l] bar 0 guard 0]
+    place_generated $name $cell $x $y
 
     # Head pads of the generator, about the centre (Metal2 0.86 wide,
     # 0.37 tall, with Metal1 under it)
@@ -170,6 +186,37 @@ proc ::sab::devices::rppd {name x y w l} {
     return [dict create name $name x $x y $y w $w l $l cell $cell \
         top $top bottom $bottom \
         extent [list [expr {$x - 0.70}] [expr {$y - $l / 2.0 - 0.61}] [expr {$x + 0.70}] [expr {$y + $l / 2.0 + 0.61}]]]
+}
+
+# Vertical rsil centred at (x, y).  Its heads are Metal2 pads over Metal1,
+# w - 0.14 wide and 0.29 tall, just past the ends of the body; the
+# salicide block (EXTBlock) reaches 0.18 past the poly on every side.
+proc ::sab::devices::rsil {name x y w l} {
+    set cell [generated_cell rsil w [format %.3f $w] l [format %.3f $l] bar 0 guard 0]
+    place_generated $name $cell $x $y
+
+    set half [expr {$w / 2.0 - 0.07}]
+    set reach [expr {$l / 2.0 + 0.055}]
+    set top    [list [expr {$x - $half}] [expr {$y + $reach}] [expr {$x + $half}] [expr {$y + $reach + 0.29}]]
+    set bottom [list [expr {$x - $half}] [expr {$y - $reach - 0.29}] [expr {$x + $half}] [expr {$y - $reach}]]
+    return [dict create name $name x $x y $y w $w l $l cell $cell \
+        top $top bottom $bottom \
+        extent [list [expr {$x - $w / 2.0 - 0.18}] [expr {$y - $l / 2.0 - 0.53}] \
+                     [expr {$x + $w / 2.0 + 0.18}] [expr {$y + $l / 2.0 + 0.53}]]]
+}
+
+# cmim centred at (x, y), w across and l up.  Magic's generator draws the
+# plates only: Metal5 reaching 0.60 past the MIM (MIM.c) and TopMetal1
+# 0.20 inside it, joined to the MIM by Vmim.
+proc ::sab::devices::cmim {name x y w l} {
+    set cell [generated_cell cap_cmim w [format %.3f $w] l [format %.3f $l]]
+    place_generated $name $cell $x $y
+
+    set mim [list [expr {$x - $w / 2.0}] [expr {$y - $l / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $l / 2.0}]]
+    lassign $mim x1 y1 x2 y2
+    return [dict create name $name x $x y $y w $w l $l cell $cell mim $mim \
+        bottom [list [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]] \
+        top    [list [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -230,15 +277,21 @@ proc ::sab::devices::tail_unit {template placement prefix width_um collector_l d
 # ----------------------------------------------------------------------------
 
 # Collector of an unflipped npn up to the bottom of the resistor above it,
-# and the resistor's top up to the upper VCC rail, both on Metal1
-proc ::sab::devices::collector_load {template q r} {
+# and the resistor's top up to the upper VCC rail, both on Metal1.  A
+# filtered cell gives the centre line of its local supply strip instead.
+proc ::sab::devices::collector_load {template q r {supply_y ""}} {
     set x [dict get $q x]
     set vcc_top [::sab::rails::rail_y $template vcc_top]
+    set reach 0.5
+    if {$supply_y ne ""} {
+        set vcc_top $supply_y
+        set reach 0.4
+    }
     lassign [dict get $r top] - top_y1 - top_y2
     lassign [dict get $r bottom] - bottom_y1 - bottom_y2
     lassign [dict get $q collector] - collector_y1 - -
     ::sab::draw::rect m1 [expr {$x - 0.4}] [expr {($top_y1 + $top_y2) / 2.0}] \
-        [expr {$x + 0.4}] [expr {$vcc_top + 0.5}]
+        [expr {$x + 0.4}] [expr {$vcc_top + $reach}]
     ::sab::draw::rect m1 [expr {$x - 0.4}] $collector_y1 \
         [expr {$x + 0.4}] [expr {($bottom_y1 + $bottom_y2) / 2.0}]
 }
@@ -251,4 +304,42 @@ proc ::sab::devices::drop_to_vee {template r} {
     lassign [center [dict get $r bottom]] - bottom_y
     ::sab::draw::rect m2 [expr {$x - 0.4}] [expr {$vee_bottom - 0.5}] [expr {$x + 0.4}] $bottom_y
     ::sab::draw::rect via1 [expr {$x - 0.3}] [expr {$vee_bottom - 0.4}] [expr {$x + 0.3}] [expr {$vee_bottom + 0.4}]
+}
+
+# ----------------------------------------------------------------------------
+# Local supply filter
+# ----------------------------------------------------------------------------
+
+# The largest cmim that the template's edge spaces leave over the cell.
+# Its Metal5 plate is the filtered node, reached by the caller's via
+# stack; its TopMetal1 plate is strapped down to a Metal5 island over the
+# lower VEE rail at x vee_x, where a stack joins it to the rail.
+proc ::sab::devices::filter_cap {template width vee_x} {
+    set height   [dict get $template site_height]
+    set m5_edge  [dict get $template m5_edge_space]
+    set tm1_edge [dict get $template tm1_edge_space]
+    set enclosure [dict get $template mim_enclosure]
+
+    # VEE island and its stack
+    set stack_y    [expr {$m5_edge + 0.375}]
+    set top_via_y  [expr {$tm1_edge + 0.82}]
+    set island_top [expr {$top_via_y + 0.31}]
+    ::sab::draw::via_stack $vee_x $stack_y 1 5
+    ::sab::draw::rect m5 [expr {$vee_x - 0.4}] $m5_edge [expr {$vee_x + 0.4}] $island_top
+    ::sab::draw::top_via $vee_x $top_via_y
+
+    # Capacitor, on a 0.01 um size grid so that its centre stays on grid
+    set plate_y1 [expr {$island_top + [dict get $template m5_island_space]}]
+    set x1 [expr {$m5_edge + $enclosure}]
+    set x2 [expr {$width - $m5_edge - $enclosure}]
+    set y1 [expr {$plate_y1 + $enclosure}]
+    set y2 [expr {$height - $m5_edge - $enclosure}]
+    set w [expr {floor(($x2 - $x1) * 100 + 1e-6) / 100.0}]
+    set l [expr {floor(($y2 - $y1) * 100 + 1e-6) / 100.0}]
+    set cap [cmim XCF [expr {$x1 + $w / 2.0}] [expr {$y1 + $l / 2.0}] $w $l]
+
+    # TopMetal1 strap from the island onto the top plate
+    lassign [dict get $cap top] - top_y1 - -
+    ::sab::draw::rect m6 [expr {$vee_x - 0.82}] $tm1_edge [expr {$vee_x + 0.82}] [expr {$top_y1 + 1.0}]
+    return $cap
 }

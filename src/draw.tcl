@@ -62,3 +62,29 @@ proc ::sab::draw::pin {name layer x1 y1 x2 y2 index direction use} {
     port class $direction
     port use $use
 }
+
+# ----------------------------------------------------------------------------
+# Stacked vias
+# ----------------------------------------------------------------------------
+
+# Via stack from Metal(from) up to Metal(to), 5 at most, with 2 by 2 cuts
+# (0.61 um contact, Vn.a and Vn.b) in 0.75 um square pads, which keep
+# the 0.05 um end enclosure (Vn.c1) on every side.
+proc ::sab::draw::via_stack {x y from to} {
+    if {$from < 1 || $to > 5 || $from >= $to} {
+        error "draw: no via stack from Metal$from to Metal$to"
+    }
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level [expr {$x - 0.375}] [expr {$y - 0.375}] [expr {$x + 0.375}] [expr {$y + 0.375}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level [expr {$x - 0.305}] [expr {$y - 0.305}] [expr {$x + 0.305}] [expr {$y + 0.305}]
+    }
+}
+
+# TopVia1 from Metal5 to TopMetal1: one 0.42 um cut with Metal5 reaching
+# 0.10 um past it (TV1.c) and a TopMetal1 pad of the 1.64 um least width
+proc ::sab::draw::top_via {x y} {
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}

@@ -13,13 +13,17 @@ namespace eval ::sab::template {
         vce_max vbc_fwd_max vbe_cold vbe_typ vbe_hot tail_degen_drop
         tail_series_drop two_level_vce_min l1_drive l1_out_zero
         l1_out_one l2_out_zero l2_out_one tail_ua tail_nx degen_ohm
+        m5_edge_space tm1_edge_space m5_island_space mim_enclosure
+        filter_drop_max
     }
+    variable required_names {reserved_layers}
 }
 
 # The file is evaluated in a safe interpreter, so a template can only set
 # values, and every required value must be a number.
 proc ::sab::template::read_file {path} {
     variable required
+    variable required_names
     if {![file readable $path]} {
         error "template: cannot read $path"
     }
@@ -44,6 +48,21 @@ proc ::sab::template::read_file {path} {
             }
             dict set values $name $value
         }
+        foreach name $required_names {
+            if {![$child eval [list info exists ::sab::template::$name]]} {
+                error "template: $path has no value for $name"
+            }
+            set value [$child eval [list set ::sab::template::$name]]
+            if {[catch {llength $value} count] || $count == 0} {
+                error "template: $name in $path is not a list of layer names: '$value'"
+            }
+            foreach word $value {
+                if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $word]} {
+                    error "template: $name in $path is not a list of layer names: '$value'"
+                }
+            }
+            dict set values $name $value
+        }
     } finally {
         interp delete $child
     }
@@ -60,7 +79,7 @@ if {[info exists argv0] && [file tail $argv0] eq "template.tcl"} {
         puts stderr $values
         exit 1
     }
-    dict for {name value} $values {
-        puts "$name $value"
+    foreach name $::sab::template::required {
+        puts "$name [dict get $values $name]"
     }
 }

@@ -58,6 +58,23 @@ namespace eval ::sab::template {
     variable vb_center         13.23
 
     # ------------------------------------------------------------------------
+    # Local supply filter, Metal5 to TopMetal1 over the cell
+    # ------------------------------------------------------------------------
+    # The cells reserve these layers for the filter capacitor, and a block
+    # routes on Metal1 to Metal4 only.  The edge spaces are half the
+    # spacing rules of wide Metal5 (Mn.f) and of TopMetal1 (TM1.b, rounded
+    # up), so plates of abutting cells and rows stay apart.
+    variable reserved_layers   {Metal5 TopVia1 TopMetal1}
+    variable m5_edge_space     0.30
+    variable tm1_edge_space    0.85
+    variable m5_island_space   0.30
+    variable mim_enclosure     0.60
+
+    # Largest drop of a load branch filter at its highest resistance,
+    # 10 mV inside the lowest 1 of the L1 window
+    variable filter_drop_max   0.040
+
+    # ------------------------------------------------------------------------
     # Signal pins, Metal2 on the vertical route grid
     # ------------------------------------------------------------------------
     variable pin_width         0.24
