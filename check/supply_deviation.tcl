@@ -3,7 +3,7 @@
 # ============================================================================
 
 set usage "usage: tclsh check/supply_deviation.tcl FILE --period SECONDS\
-        --settle SECONDS ?--name FIGURE?"
+        --settle SECONDS ?--periods COUNT? ?--name FIGURE_pct?"
 
 proc fail {reason} {
     puts stderr "supply_deviation: $reason"
@@ -22,15 +22,16 @@ proc finite_number {text} {
 # Arguments
 # ----------------------------------------------------------------------------
 
-set file   ""
-set period ""
-set settle ""
-set name   idd_pp_pct
+set file    ""
+set period  ""
+set settle  ""
+set periods ""
+set name    idd_pp_pct
 
 while {[llength $argv] > 0} {
     set argv [lassign $argv word]
     switch -glob -- $word {
-        --period - --settle - --name {
+        --period - --settle - --periods - --name {
             if {[llength $argv] == 0} {
                 fail "$word needs a value\n$usage"
             }
@@ -58,9 +59,15 @@ if {![finite_number $period] || $period <= 0} {
 if {![finite_number $settle] || $settle < 0} {
     fail "--settle must be zero or a positive number of seconds\n$usage"
 }
-if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-    fail "--name must be a plain identifier, not '$name'"
+if {$periods ne "" && ![regexp {^[1-9][0-9]*$} $periods]} {
+    fail "--periods must be a whole number of periods from 1\n$usage"
 }
+
+# The figure in uA takes the name of the share with _ua in place of _pct
+if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)_pct$} $name -> stem]} {
+    fail "--name must be a plain identifier ending in _pct, not '$name'"
+}
+set name_ua ${stem}_ua
 
 # A relative name is taken inside the run folder, because signoff starts the
 # post script in the project root
@@ -129,10 +136,19 @@ if {$first > $settle} {
 
 # The last time point can land a rounding step short of the stop time, so a
 # period that ends within a millionth of a period past it still counts
-set periods [expr {int(floor(($last - $settle) / $period + 1e-6))}]
-if {$periods < 2} {
-    fail "$file has $periods whole periods of $period s after settling at\
-            $settle s, but 2 are needed"
+set whole [expr {int(floor(($last - $settle) / $period + 1e-6))}]
+
+# Every whole period is judged unless --periods gives a count from the
+# settling time, so a single period can be compared with another tool
+if {$periods eq ""} {
+    set needed  2
+    set periods $whole
+} else {
+    set needed  $periods
+}
+if {$whole < $needed} {
+    fail "$file has $whole whole periods of $period s after settling at\
+            $settle s, but $needed are needed"
 }
 
 # Current at time x, linear between the samples around it. Index is a
@@ -156,8 +172,9 @@ proc current_at {x index} {
 # Deviation of each period
 # ----------------------------------------------------------------------------
 
-set worst  -1
-set sense  0
+set worst        -1
+set worst_spread -1
+set sense        0
 set cursor 0
 for {set index 0} {$index < $periods} {incr index} {
     set start [expr {$settle + $index * $period}]
@@ -211,11 +228,17 @@ for {set index 0} {$index < $periods} {incr index} {
                 $start]
     }
 
+    # The share and the swing in uA are picked separately, because the
+    # period with the largest share need not have the largest swing
     set deviation [expr {$spread / abs($mean) * 100.0}]
     if {$deviation > $worst} {
         set worst $deviation
     }
+    if {$spread > $worst_spread} {
+        set worst_spread $spread
+    }
 }
 
 puts [format "%s = %.6g" $name $worst]
+puts [format "%s = %.6g" $name_ua [expr {$worst_spread * 1e6}]]
 exit 0

@@ -59,13 +59,28 @@ proc run_check {args} {
     return [list $code $output $said]
 }
 
-# Figure alone, for cases that must pass
-proc figure {args} {
+# One figure by its unit (pct or ua), for cases that must pass
+proc reading {unit args} {
     lassign [run_check {*}$args] code output
-    if {$code != 0 || ![regexp {^(\w+) = (\S+)$} $output -> name value]} {
-        return "no figure: $code '$output'"
+    set lines [split $output \n]
+    if {$code != 0 || [llength $lines] != 2} {
+        return "no figures: $code '$output'"
     }
-    return $value
+    foreach line $lines {
+        if {[regexp {^\w+_(pct|ua) = (\S+)$} $line -> found value]
+                && $found eq $unit} {
+            return $value
+        }
+    }
+    return "no $unit figure: '$output'"
+}
+
+proc figure {args} {
+    reading pct {*}$args
+}
+
+proc figure_ua {args} {
+    reading ua {*}$args
 }
 
 proc near {expected actual} {
@@ -184,9 +199,9 @@ test supply-1.9 {settling leaves out the first period} -body {
     figure $spike_first --period 1e-9 --settle 3e-9
 } -match near -result [expr {0.2 / 0.97 * 100}]
 
-test supply-1.10 {output line and name} -body {
+test supply-1.10 {output lines and name} -body {
     lrange [run_check $spike_first {*}$settled --name idd_x_pct] 0 1
-} -result {0 {idd_x_pct = 50}}
+} -result [list 0 "idd_x_pct = 50\nidd_x_ua = 500"]
 
 test supply-1.11 {relative name is read in SIGNOFF_DIR} -setup {
     set env(SIGNOFF_DIR) $work
@@ -220,6 +235,117 @@ test supply-2.5 {samples starting after settling fail} -body {
     set late [waveform late {2.1 1.0  5.0 1.0}]
     run_check $late {*}$settled
 } -match glob -result {1 {} {supply_deviation: samples start at * after*}}
+
+# ----------------------------------------------------------------------------
+# Peak-to-peak in uA
+# ----------------------------------------------------------------------------
+
+# The worst share and the worst swing in separate periods, on 1.0 mA
+#   spike of 0.4 mA, 0.2 ns at the base: mean = 1.0 + 0.4 * 0.2 / 2 = 1.04 mA,
+#       share = 0.4 / 1.04 = 38.4615 %, swing 400 uA
+#   plateau of 0.5 mA, 0.6 ns flat and 0.1 ns edges: mean = 1.0 + 0.5 * 0.7
+#       = 1.35 mA, share = 0.5 / 1.35 = 37.0370 %, swing 500 uA
+# Worst share 38.4615 % from the spike, worst swing 500 uA from the plateau.
+set spike_plateau [waveform spike_plateau {
+    0.0  1.0   2.4  1.0   2.5  1.4   2.6  1.0
+    3.1  1.0   3.2  1.5   3.8  1.5   3.9  1.0   5.0  1.0
+}]
+set plateau_spike [waveform plateau_spike {
+    0.0  1.0   2.1  1.0   2.2  1.5   2.8  1.5   2.9  1.0
+    3.4  1.0   3.5  1.4   3.6  1.0   5.0  1.0
+}]
+
+test supply-5.1 {default names of both figures} -body {
+    lrange [run_check $spike_first {*}$settled] 0 1
+} -result [list 0 "idd_pp_pct = 50\nidd_pp_ua = 500"]
+
+test supply-5.2 {larger swing in the first period} -body {
+    figure_ua $spike_first {*}$settled
+} -match near -result 500.0
+
+test supply-5.3 {larger swing in the last period} -body {
+    figure_ua $spike_last {*}$settled
+} -match near -result 500.0
+
+test supply-5.4 {reversed probe sense gives a positive swing} -body {
+    figure_ua $spike_negative {*}$settled
+} -match near -result 500.0
+
+test supply-5.5 {uneven steps} -body {
+    figure_ua $uneven {*}$settled
+} -match near -result 500.0
+
+test supply-5.6 {edges interpolated on the ramp} -body {
+    figure_ua $rising {*}$settled
+} -match near -result 100.0
+
+foreach {name path} [list spike_plateau $spike_plateau \
+        plateau_spike $plateau_spike] {
+    test supply-5.7.$name "$name, share from the spike" -body {
+        figure $path {*}$settled
+    } -match near -result [expr {0.4 / 1.04 * 100}]
+
+    test supply-5.8.$name "$name, swing from the plateau" -body {
+        figure_ua $path {*}$settled
+    } -match near -result 500.0
+}
+
+test supply-5.9 {swing just below the share limit} -body {
+    figure_ua $below {*}$settled
+} -match near -result 99.0
+
+test supply-5.10 {swing just above the share limit} -body {
+    figure_ua $above {*}$settled
+} -match near -result 101.0
+
+test supply-5.11 {swing over exactly two whole periods} -body {
+    figure_ua $spike_first --period 1e-9 --settle 3e-9
+} -match near -result 200.0
+
+test supply-5.12 {swing a rounding step short of two periods} -body {
+    figure_ua $spike_first --period 1e-9 --settle 3.0000001e-9
+} -match near -result 200.0
+
+# ----------------------------------------------------------------------------
+# Count of periods
+# ----------------------------------------------------------------------------
+
+test supply-6.1 {one period from settling} -body {
+    list [figure $spike_last {*}$settled --periods 1] \
+            [figure_ua $spike_last {*}$settled --periods 1]
+} -match glob -result {20.618* 200}
+
+test supply-6.2 {two periods leave out the third} -body {
+    list [figure $spike_last {*}$settled --periods 2] \
+            [figure_ua $spike_last {*}$settled --periods 2]
+} -match glob -result {20.618* 200}
+
+test supply-6.3 {all three periods} -body {
+    list [figure $spike_last {*}$settled --periods 3] \
+            [figure_ua $spike_last {*}$settled --periods 3]
+} -result {50 500}
+
+test supply-6.4 {exactly one period of data passes} -body {
+    list [figure $spike_last --period 1e-9 --settle 4e-9 --periods 1] \
+            [figure_ua $spike_last --period 1e-9 --settle 4e-9 --periods 1]
+} -result {50 500}
+
+test supply-6.5 {a rounding step short of one period passes} -body {
+    lindex [run_check $spike_last --period 1e-9 --settle 4.0000001e-9 \
+            --periods 1] 0
+} -result 0
+
+test supply-6.6 {just short of one period fails} -body {
+    run_check $spike_last --period 1e-9 --settle 4.00001e-9 --periods 1
+} -match glob -result {1 {} {supply_deviation: * has 0 whole periods *, but 1 are needed}}
+
+test supply-6.7 {one period more than the data holds fails} -body {
+    run_check $spike_last {*}$settled --periods 4
+} -match glob -result {1 {} {supply_deviation: * has 3 whole periods *, but 4 are needed}}
+
+test supply-6.8 {one period alone still needs --periods} -body {
+    run_check $spike_last --period 1e-9 --settle 4e-9
+} -match glob -result {1 {} {supply_deviation: * has 1 whole periods *, but 2 are needed}}
 
 # ----------------------------------------------------------------------------
 # Inputs that must fail
@@ -279,6 +405,13 @@ set options_cases [list \
     text_period [list $spike_first --period 1ns --settle 2e-9]  "--period must*" \
     negative    [list $spike_first --period 1e-9 --settle -1e-9] "--settle must*" \
     bad_name    [list $spike_first {*}$settled --name "idd pp"] "--name must*" \
+    no_pct      [list $spike_first {*}$settled --name idd_pp]   "--name must*_pct*" \
+    bare_pct    [list $spike_first {*}$settled --name _pct]     "--name must*_pct*" \
+    zero_count  [list $spike_first {*}$settled --periods 0]     "--periods must*" \
+    part_count  [list $spike_first {*}$settled --periods 1.5]   "--periods must*" \
+    minus_count [list $spike_first {*}$settled --periods -1]    "--periods must*" \
+    text_count  [list $spike_first {*}$settled --periods one]   "--periods must*" \
+    no_count    [list $spike_first {*}$settled --periods]       "--periods needs*" \
     unknown     [list $spike_first {*}$settled --window 3]      "unknown option*" \
     two_files   [list $spike_first $spike_last {*}$settled]     "more than one*" \
     dangling    [list $spike_first --settle 2e-9 --period]      "--period needs*" \
