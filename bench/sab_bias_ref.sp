@@ -3,6 +3,14 @@ sab_bias_ref tail current bench
 * sab_bias_ref.sp    Tail current set by the bias reference
 * ============================================================================
 
+* Drive   IREF of 800 uA from VCC, DC, over the box that the row gives
+* Load    VB on the measured tail unit (XDUT) and 32 further tail units (XL),
+*         all held with A at vdd and A_N at vdd - 0.3
+*
+* Note that in a schematic run at tt ngspice applied m=32 on XL to its rppd
+* resistors but not to its npn13G2, so XL drew 5.5 mA instead of 25.5 mA and
+* VB carried the base current of one device rather than of 32 tail units.
+
 * supply and reference
 VCC  vcc  0   {vdd}
 IREF vcc  iref 800u

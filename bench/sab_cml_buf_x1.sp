@@ -3,9 +3,13 @@ sab_cml_buf_x1 swing and supply current bench
 * sab_cml_buf_x1.sp    Swing, tail current and supply ripple
 * ============================================================================
 
-* The input is a 1 GHz square wave (period 1 ns) with 20 ps linear edges
-* between vdd - 0.3 and vdd. Each output carries the input pair of one
-* sab_cml_buf_x1 and 5 fF. Periods 3 to 5 are taken as settled.
+* Drive   A and A_N differential at L1 levels (vdd - 0.3 to vdd), 1 GHz,
+*         linear 20 ps edges (shorter than a fifth of the period)
+* Load    Y and Y_N on the A and A_N inputs of one sab_cml_buf_x1 (XLOAD),
+*         and 5 fF on each
+* Bias    VB from sab_bias_ref with IREF of 800 uA
+*
+* Periods 3 to 5 are taken as settled.
 
 .param period = 1n
 .param edge   = 20p

@@ -3,9 +3,18 @@ soa_sab_bias_ref safe operating area bench
 * soa_sab_bias_ref.sp    Collector-emitter voltages of the bias reference
 * ============================================================================
 
+* Drive   IREF of 800 uA from VCC into each reference, DC, over the box that
+*         the row gives
+* Load    vb_light on one tail unit (XT0), vb_heavy on 32 tail units (XH),
+*         all held with A at vdd and A_N at vdd - 0.3
+
 * The helper sees its highest VCE with the lightest VB load and the reference
 * with the heaviest, so two references run side by side, one feeding a single
 * tail unit and one feeding 32.
+*
+* Note that in a schematic run at tt ngspice applied m=32 on XH to its rppd
+* resistors but not to its npn13G2, so the heavy reference fed the base
+* current of one device at 5.5 mA rather than of 32 tail units.
 
 * supply and held inputs
 VCC   vcc  0 {vdd}

@@ -3,6 +3,12 @@ soa_sab_cml_buf_x1 safe operating area bench
 * soa_sab_cml_buf_x1.sp    DC device voltages and swing, both input states
 * ============================================================================
 
+* Drive   A and A_N at L1 levels (vdd and vdd - 0.3), DC, one instance in
+*         each input state (XS1 with A high, XS0 with A low), over the box
+*         that the row gives
+* Load    Y and Y_N open
+* Bias    VB from sab_bias_ref with IREF of 800 uA
+
 * supply and bias
 VCC  vcc  0   {vdd}
 IREF vcc  iref 800u
