@@ -343,3 +343,57 @@ proc ::sab::devices::filter_cap {template width vee_x} {
     ::sab::draw::rect m6 [expr {$vee_x - 0.82}] $tm1_edge [expr {$vee_x + 0.82}] [expr {$top_y1 + 1.0}]
     return $cap
 }
+
+# Load branch filter beside a tail unit: an rsil from the upper VCC rail
+# down to the local supply VCCL, a Metal1 strip from strip_x1 to the rsil
+# between the loads and the rail, and the cmim over the cell with its
+# Metal5 plate reached from the strip at stack_x.  The rsil stands right
+# of the tail's collector resistor (ref) with its poly 0.49 um clear of
+# the tail's pSD, because its salicide block reaches 0.18 um past the
+# poly and must stay 0.31 um from pSD (Rsil.e, EXTB.c).  Returns the
+# placement, the strip's centre line and both devices.
+proc ::sab::devices::supply_filter {template width placement tail ref sizing strip_x1 stack_x min_ff} {
+    set w [dict get $sizing w_um]
+    set l [dict get $sizing l_um]
+
+    # Place the rsil between the tail's pSD and the inner ring's NWell
+    lassign [dict get [dict get $tail npn] psd] - - - psd_top
+    set well_y [expr {[dict get $template site_height] - [dict get $template ntap_rail_offset] \
+        - [dict get $template nwell_enclosure] - [dict get $template device_space]}]
+    set low  [expr {$psd_top + 0.49 + 0.35 + $l / 2.0}]
+    set high [expr {$well_y - 0.35 - $l / 2.0}]
+    if {$low > $high} {
+        error "devices: a filter rsil $l um long does not fit above the tail"
+    }
+    set footprint [rsil_footprint $w $l]
+    lassign [dict get $placement $ref] - ref_y - ref_h
+    set rise [expr {round(($low + $high) / 2.0 / [::sab::grid::phys mfg 1]) - $ref_y - $ref_h / 2}]
+    set placement [::sab::grid::relplace $placement RF $footprint -ref $ref -direction right -xy [list 1 $rise]]
+    set resistor [rsil XRF {*}[anchor $placement RF rppd] $w $l]
+    set x [dict get $resistor x]
+
+    # Upper head straight into the VCC rail
+    lassign [dict get $resistor top] head_x1 head_y1 head_x2 -
+    set vcc_top [::sab::rails::rail_y $template vcc_top]
+    ::sab::draw::rect m1 $head_x1 $head_y1 $head_x2 $vcc_top
+
+    # VCCL strip, 0.8 um for the whole branch current at 1 mA per um
+    set strip_y [expr {$vcc_top - [dict get $template vcc_rail_width] / 2.0 - 0.7}]
+    set drop_x [expr {$x - $w / 2.0 - 0.18}]
+    ::sab::draw::rect m1 $strip_x1 [expr {$strip_y - 0.4}] [expr {$drop_x + 0.375}] [expr {$strip_y + 0.4}]
+    label VCCL c m1
+
+    # Lower head to the strip on Metal2 along the rsil's left edge, with
+    # four Via1 cuts for the branch current (0.4 mA a cut)
+    lassign [dict get $resistor bottom] - - - head_y2
+    ::sab::draw::rect m2 [expr {$drop_x - 0.225}] [expr {$head_y2 - 0.45}] $x $head_y2
+    ::sab::draw::rect m2 [expr {$drop_x - 0.225}] [expr {$head_y2 - 0.45}] [expr {$drop_x + 0.225}] $strip_y
+    ::sab::draw::via_stack $drop_x $strip_y 1 2
+
+    # Capacitor with its VEE strap at the cell's centre
+    set capacitor [filter_cap $template $width [expr {$width / 2.0}]]
+    ::sab::sizing::filter_capacitor [dict get $capacitor w] [dict get $capacitor l] $min_ff
+    ::sab::draw::via_stack $stack_x $strip_y 1 5
+
+    return [dict create placement $placement strip_y $strip_y resistor $resistor capacitor $capacitor]
+}

@@ -30,6 +30,22 @@ test devices-1.3 {rppd footprint, odd height rounded up} -body {
     ::sab::devices::rppd_footprint 1.215
 } -result {3 488}
 
+# rsil w 1.5 um: salicide block 1.86 um across, 4 sites (1.92 um).
+# l 6.14 um: 7.20 um tall, 1440 steps.
+test devices-1.4 {rsil footprint} -body {
+    ::sab::devices::rsil_footprint 1.5 6.14
+} -result {4 1440}
+
+# w 1.56 um: block 1.92 um, exactly 4 sites; l 6.145 um: 1441 steps,
+# rounded up to 1442
+test devices-1.5 {rsil footprint on a site edge, odd height rounded up} -body {
+    ::sab::devices::rsil_footprint 1.56 6.145
+} -result {4 1442}
+
+test devices-1.6 {rsil footprint just past a site edge} -body {
+    ::sab::devices::rsil_footprint 1.565 6.14
+} -result {5 1440}
+
 # ----------------------------------------------------------------------------
 # Anchors
 # ----------------------------------------------------------------------------

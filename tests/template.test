@@ -41,7 +41,8 @@ proc dump {path} {
 
 test template-1.1 {shipped template reads every required value} -body {
     set values [::sab::template::read_file [file join $root tech template.tcl]]
-    expr {[dict size $values] == [llength $::sab::template::required]}
+    expr {[dict size $values] == [llength $::sab::template::required]
+            + [llength $::sab::template::required_names]}
 } -result 1
 
 test template-1.2 {shipped template values} -body {
@@ -79,6 +80,43 @@ test template-2.4 {missing key fails} -body {
 test template-2.5 {command outside the safe set fails} -body {
     ::sab::template::read_file [file join $cases template_exec.tcl]
 } -returnCodes error -match glob -result {*does not evaluate: invalid command name "exec"}
+
+# The shipped template with the reserved layers set to another value
+proc with_layers {value} {
+    set channel [open [file join $::root tech template.tcl] r]
+    set text [read $channel]
+    close $channel
+    set changed [regsub -line {^(\s*variable\s+reserved_layers\s+).*$} $text "\\1$value" text]
+    if {$changed != 1} {
+        error "template has no single line for reserved_layers"
+    }
+    return [::tcltest::makeFile $text template_layers.tcl]
+}
+
+test template-2.8 {missing reserved layers fail} -body {
+    ::sab::template::read_file [without_line reserved_layers]
+} -returnCodes error -match glob -result {template: * has no value for reserved_layers}
+
+test template-2.9 {empty reserved layers fail} -body {
+    ::sab::template::read_file [with_layers "{}"]
+} -returnCodes error -match glob -result {template: reserved_layers in * is not a list of layer names: ''}
+
+test template-2.10 {a number among the reserved layers fails} -body {
+    ::sab::template::read_file [with_layers "{Metal5 67 TopMetal1}"]
+} -returnCodes error -match glob -result {template: reserved_layers in * is not a list of layer names: 'Metal5 67 TopMetal1'}
+
+test template-2.11 {a layer with a datatype fails} -body {
+    ::sab::template::read_file [with_layers "{Metal5/0}"]
+} -returnCodes error -match glob -result {template: reserved_layers in * is not a list of layer names: 'Metal5/0'}
+
+test template-1.4 {shipped reserved layers} -body {
+    dict get [::sab::template::read_file [file join $root tech template.tcl]] reserved_layers
+} -result {Metal5 TopVia1 TopMetal1}
+
+test template-1.5 {dump prints numbers only} -body {
+    lassign [dump [file join $root tech template.tcl]] code output
+    list $code [llength [lsearch -all -regexp [split $output \n] {^reserved_layers}]]
+} -result {0 0}
 
 test template-2.6 {dump of a missing file exits 1} -body {
     lindex [dump [file join $cases template_absent.tcl]] 0

@@ -61,51 +61,12 @@ proc sab_cml_buf_x1 {template args} {
     set row [dict get $q1 y]
     set lower [dict get [dict get $tail degeneration] y]
 
-    # Supply filter: rsil from the VCC rail down to the local supply VCCL,
-    # a Metal1 strip above the loads, held to VEE by the cmim over the
-    # cell.  The rsil stands right of the tail's collector resistor with
-    # its poly 0.49 um clear of the tail's pSD, because its salicide block
-    # reaches 0.18 um past the poly and must stay 0.31 um from pSD
-    # (Rsil.e, EXTB.c), and 0.24 um clear of the inner ring's NWell.
-    lassign [dict get [dict get $tail npn] psd] - - - psd_top
-    set well_y [expr {[dict get $template site_height] - [dict get $template ntap_rail_offset] \
-        - [dict get $template nwell_enclosure] - [dict get $template device_space]}]
-    set rf_low  [expr {$psd_top + 0.49 + 0.35 + $filter_l / 2.0}]
-    set rf_high [expr {$well_y - 0.35 - $filter_l / 2.0}]
-    if {$rf_low > $rf_high} {
-        error "sab_cml_buf_x1: a filter rsil $filter_l um long does not fit above the tail"
-    }
-    set rf_y [expr {($rf_low + $rf_high) / 2.0}]
-    set footprint [::sab::devices::rsil_footprint $filter_width_um $filter_l]
-    lassign [dict get $placement TRC] - trc_y - trc_h
-    set rise [expr {round($rf_y / [::sab::grid::phys mfg 1]) - $trc_y - $trc_h / 2}]
-    set placement [::sab::grid::relplace $placement RF $footprint -ref TRC -direction right -xy [list 1 $rise]]
-    set rf [::sab::devices::rsil XRF {*}[::sab::devices::anchor $placement RF rppd] $filter_width_um $filter_l]
-    set rf_x [dict get $rf x]
-
-    # Upper head straight into the VCC rail
-    lassign [dict get $rf top] rf_x1 rf_top_y1 rf_x2 -
-    set vcc_top [::sab::rails::rail_y $template vcc_top]
-    ::sab::draw::rect m1 $rf_x1 $rf_top_y1 $rf_x2 $vcc_top
-
-    # VCCL strip between the load tops and the rail
-    set strip_y [expr {$vcc_top - [dict get $template vcc_rail_width] / 2.0 - 0.3 - 0.4}]
-    set drop_x [expr {$rf_x - $filter_width_um / 2.0 - 0.18}]
-    set strip_x2 [expr {$drop_x + 0.2}]
-    ::sab::draw::rect m1 [expr {$x1 - 0.4}] [expr {$strip_y - 0.4}] $strip_x2 [expr {$strip_y + 0.4}]
-    label VCCL c m1
-
-    # Lower head to the strip on Metal2, along the rsil's left edge
-    lassign [dict get $rf bottom] - - - rf_bottom_y2
-    ::sab::draw::rect m2 [expr {$drop_x - 0.225}] [expr {$rf_bottom_y2 - 0.45}] $rf_x $rf_bottom_y2
-    ::sab::draw::rect m2 [expr {$drop_x - 0.225}] [expr {$rf_bottom_y2 - 0.45}] [expr {$drop_x + 0.225}] $strip_y
-    ::sab::draw::via1 $drop_x $strip_y
-
-    # Filter capacitor, its VEE strap at the cell's centre and its Metal5
-    # plate reached from the strip between the second load and the tail
-    set cap [::sab::devices::filter_cap $template $width [expr {$width / 2.0}]]
-    ::sab::sizing::filter_capacitor [dict get $cap w] [dict get $cap l] $filter_min_ff
-    ::sab::draw::via_stack [expr {($x2 + [dict get [dict get $tail npn] x]) / 2.0}] $strip_y 1 5
+    # Supply filter right of the tail, its cmim reached from the VCCL strip
+    # between the second load and the tail
+    set filter [::sab::devices::supply_filter $template $width $placement $tail TRC $filter \
+        [expr {$x1 - 0.4}] [expr {($x2 + [dict get [dict get $tail npn] x]) / 2.0}] $filter_min_ff]
+    set placement [dict get $filter placement]
+    set strip_y [dict get $filter strip_y]
 
     # Loads to VCCL and to the collectors
     ::sab::devices::collector_load $template $q1 $rl1 $strip_y
