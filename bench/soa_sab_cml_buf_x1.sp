@@ -6,7 +6,8 @@ soa_sab_cml_buf_x1 safe operating area bench
 * Drive   A and A_N at L1 levels (vdd and vdd - 0.3), DC, one instance in
 *         each input state (XS1 with A high, XS0 with A low), over the box
 *         that the row gives
-* Load    Y and Y_N open
+* Load    Y and Y_N each drive one input of a further sab_cml_buf_x1 (the
+*         5 fF of wire carries no current at DC)
 * Bias    VB from sab_bias_ref with IREF of 800 uA
 
 * supply and bias
@@ -21,6 +22,14 @@ VLO  lo   0 {vdd - 0.3}
 * one instance per input state
 XS1  hi lo y1 y1_n vb vcc 0 sab_cml_buf_x1
 XS0  lo hi y0 y0_n vb vcc 0 sab_cml_buf_x1
+
+* loads
+XL1  y1 y1_n z1 z1_n vb vcc 0 sab_cml_buf_x1
+XL0  y0 y0_n z0 z0_n vb vcc 0 sab_cml_buf_x1
+CY1  y1   0 5f
+CYN1 y1_n 0 5f
+CY0  y0   0 5f
+CYN0 y0_n 0 5f
 
 .control
 set num_threads=1
@@ -49,6 +58,12 @@ print vbc_max_v
 * Y high in state 1 and low in state 0
 let swing_dc_mv = ((v(y1) - v(y1_n)) - (v(y0) - v(y0_n))) * 1e3
 print swing_dc_mv
+
+* output levels below VCC, against the L1 window (lowest 1, highest 0)
+let one_below_vdd_mv = (v(vcc) - min(v(y1), v(y0_n))) * 1e3
+let zero_below_vdd_mv = (v(vcc) - max(v(y1_n), v(y0))) * 1e3
+print one_below_vdd_mv
+print zero_below_vdd_mv
 .endc
 
 .end
