@@ -102,7 +102,7 @@ The twelve findings of the first review are dispositioned in the table below.
      - A 250 mV wide L2 window cannot hold at both tt and ss.
      - moderate
      - L2 window vdd - 1.05 to vdd - 0.85.
-     - ``logic`` on sab_ef_x2, not drawn yet (``plan:cell:sab_ef_x2``).
+     - ``logic`` on sab_ef_x2, not drawn yet (``sab:logic:sab_e*``).
    * - 12
      - The Liberty energy of a constant-current cell is a residual against about 1 pJ of static
        energy.
@@ -155,7 +155,105 @@ served, in the sizing runs of the first two cells, and case 3 again on the extra
      - The bound on the VEE difference between sab_bias_ref and any tail belongs to the rail
        current check of the block (``review:case4_vee_drop``).
 
-4. Not examined
+4. Findings of the second round
+===============================
+
+The second round examined the local supply filter, the bias current interface and the bench
+conditions. Its seven findings are dispositioned in the table below. The figures come from
+``signoff run signoff/sab.toml`` and ``signoff sim`` on the extracted netlists at tt, ss and sf,
+unless a test is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - A 50 ohm rsil sized at tt rises 1.48 times at res_wcs and 125 C and puts Y high 58 mV
+       below VCC at ss, outside the L1 window.
+     - serious
+     - The load-branch rsil is sized at res_wcs and 125 C for at most 40 mV at the tail
+       current, which leaves 10 mV of the window. sab_cml_buf_x1 draws 1.50 by 6.14 um:
+       34.1 ohm at tt, 50.0 ohm at res_wcs and 125 C.
+     - ``logic`` of sab_cml_buf_x1 at tt, ss and sf with the L1 levels. The soa bench puts Y
+       high at most 41.9 mV below VCC (ss, 125 C, 2.625 V) and the row buf_x1_vbc at 0.373 V.
+       Tests sizing-7 (the 58.5 mV case is refused) and sizing-8 against hand calculations,
+       and filter-1 against ngspice.
+   * - 14
+     - Followers that draw through the load-branch filter double its drop and push the latch
+       past 0.4 V base-collector.
+     - serious
+     - The load branch carries the tail current only. The filter procedure takes the branch
+       current, so a follower branch gets its own rsil and cmim.
+     - The schematic of sab_cml_buf_x1 has the load branch alone. Followers come with
+       sab_ef_x2 and the latch (``sab:spec:ef_x2_*``, ``sab:spec:latch_x1_*``).
+   * - 15
+     - sab_ef_x2 at its rated 50 fF per leg draws 84 % peak to peak bare and 27 % behind a
+       load-branch sized filter.
+     - serious
+     - A larger follower-branch resistor or more sink current.
+     - Not built yet (``sab:spec:ef_x2_*``, ``review:case1_ef_load``).
+   * - 16
+     - The reference reaches 1.65 V collector-emitter while VCC ramps with IREF from a source
+       on VCC.
+     - serious
+     - BIAS_FIX
+     - BIAS_RUN
+   * - 17
+     - A 1.0 pF MIM does not fit a 27 um cell with the Metal5 rules.
+     - minor
+     - The MIM fills what the edge spaces of the template leave: 25.56 by 22.68 um in the
+       27.36 um cell, 873 fF typical and 786 fF at 0.9 of typical.
+     - ``drc`` of sab_cml_buf_x1 and the ``abutment`` rows (side by side in every flip and
+       between rows).
+   * - 18
+     - A 20 ps edge is longer than the half period above 25 GHz.
+     - minor
+     - Edges are 20 ps or a fifth of the period, whichever is shorter.
+     - The divider's toggle bench, not written yet (``sab:spec:div2_x1_*``).
+   * - 19
+     - An obstruction on the MIM layer is dropped by OpenROAD, because the kit's technology LEF
+       has no such layer.
+     - minor
+     - The LEF obstructs Metal5, TopVia1 and TopMetal1 over the capacitor and names no MIM
+       layer. The plates leave the supply pins, so a router sees VCC and VEE on Metal1 to
+       Metal4 only.
+     - ``lef`` of sab_cml_buf_x1 and tests lef-1 and lef-2. The routed block is not built
+       yet (``sab:routed``).
+
+The supply current of sab_cml_buf_x1 with the filter is given below beside the bare cell of
+the first landing. Both come from the bench of plan section 7 (1 GHz, 20 ps edges, one
+sab_cml_buf_x1 input and 5 fF on each output), through the spec check of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bare, %
+     - Bare, uA
+     - Filtered, %
+     - Filtered, uA
+   * - tt
+     - 34.2
+     - 273
+     - 5.57
+     - 44.4
+   * - ss
+     - 30.7
+     - 245
+     - 3.45
+     - 27.6
+   * - sf
+     - 33.3
+     - 266
+     - 4.82
+     - 38.5
+
+5. Not examined
 ===============
 
 No review examined the routed block's power grid beyond a small placement, or the CI time
