@@ -7,8 +7,9 @@ sab_bias_ref tail current bench
 * Load    VB on the measured tail unit (XDUT) and 32 further tail units
 *         (XL1 to XL32), all held with A at vdd and A_N at vdd - 0.3
 *
-* The 32 tail units are separate instances, because ngspice does not carry
-* an instance's m into the npn13G2 subcircuit, whose device sets its own m.
+* The 32 tail units are separate instances.  One instance with m=32 drew
+* 5.5 mA against 25.5 mA for 32 instances (schematic, tt), because ngspice
+* multiplied its rppd resistors but not its npn13G2 devices.
 
 * supply and reference
 VCC  vcc  0   {vdd}
