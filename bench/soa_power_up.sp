@@ -1,15 +1,18 @@
-soa_power_up supply ramp with IREF already flowing
+soa_power_up supply ramp with IREF from a source on VCC
 * ============================================================================
 * soa_power_up.sp    Collector-emitter voltages while VCC ramps up
 * ============================================================================
 
-* IREF comes from a source of its own that is up before VCC, as the
-* library requires.  VCC is then ramped from 0 to vdd and the largest
+* IREF comes from a source on VCC whose output stops at VCC, as the
+* library requires.  VCC is ramped from 0 to vdd and the largest
 * collector-emitter voltage of every npn13G2 over the ramp is taken.
 
-* IREF from its own supply
-VEXT  vext 0    {vdd}
-IREF  vext iref 800u
+* IREF source on VCC
+* Full 800 uA above 0.1 V of headroom, falling on a square law to zero at
+* none and held at zero above VCC.  The law and its slope are continuous at
+* 0.1 V, so the ramp converges through the region where the source drops out.
+.func headroom(volts) {min(max(volts / 0.1, 0), 1)}
+BIREF vcc  iref I = 800u * headroom(v(vcc, iref)) * (2 - headroom(v(vcc, iref)))
 
 * ramped VCC
 VRAMP ramp 0    1
@@ -24,18 +27,19 @@ XS0   lo hi y0 y0_n vb vcc 0 sab_cml_buf_x1
 
 .control
 set num_threads=1
-dc VRAMP 0 1 0.02
+dc VRAMP 0 1 0.005
 
 * every device over the whole ramp
-let vce = vector(8)
+let vce = vector(9)
 let vce[0] = vecmax(v(xref.ref_c) - v(xref.ref_e))
 let vce[1] = vecmax(v(xref.help_c) - v(vb))
-let vce[2] = vecmax(v(y1_n) - v(xs1.com))
-let vce[3] = vecmax(v(y1) - v(xs1.com))
-let vce[4] = vecmax(v(xs1.sink) - v(xs1.degen))
-let vce[5] = vecmax(v(y0_n) - v(xs0.com))
-let vce[6] = vecmax(v(y0) - v(xs0.com))
-let vce[7] = vecmax(v(xs0.sink) - v(xs0.degen))
+let vce[2] = vecmax(v(iref) - v(xref.ref_c))
+let vce[3] = vecmax(v(y1_n) - v(xs1.com))
+let vce[4] = vecmax(v(y1) - v(xs1.com))
+let vce[5] = vecmax(v(xs1.sink) - v(xs1.degen))
+let vce[6] = vecmax(v(y0_n) - v(xs0.com))
+let vce[7] = vecmax(v(y0) - v(xs0.com))
+let vce[8] = vecmax(v(xs0.sink) - v(xs0.degen))
 let vce_max_v = vecmax(vce)
 print vce_max_v
 .endc
