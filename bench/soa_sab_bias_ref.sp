@@ -27,12 +27,14 @@ XH   a a_n yh   yh_n   vb_heavy vcc 0 sab_cml_buf_x1 m=32
 set num_threads=1
 op
 
-* reference XQ1 and helper XQ2 of both references
-let vce = vector(4)
+* reference XQ1, helper XQ2 and cascode XQ3 of both references
+let vce = vector(6)
 let vce[0] = v(xlight.ref_c) - v(xlight.ref_e)
 let vce[1] = v(xlight.help_c) - v(vb_light)
-let vce[2] = v(xheavy.ref_c) - v(xheavy.ref_e)
-let vce[3] = v(xheavy.help_c) - v(vb_heavy)
+let vce[2] = v(iref_light) - v(xlight.ref_c)
+let vce[3] = v(xheavy.ref_c) - v(xheavy.ref_e)
+let vce[4] = v(xheavy.help_c) - v(vb_heavy)
+let vce[5] = v(iref_heavy) - v(xheavy.ref_c)
 let vce_max_v = vecmax(vce)
 print vce_max_v
 .endc

@@ -32,10 +32,9 @@ set cases {
     sab_cml_buf_x1 nx          0      2
     sab_cml_buf_x1 swing_v     0.249  0.401
     sab_cml_buf_x1 width_um    0.499  2.001
-    sab_bias_ref   width_um    0.499  2.001
-    sab_bias_ref   ref_ohm     399    1001
-    sab_bias_ref   helper_ohm  399    1501
-    sab_bias_ref   bleed_ohm   1499   4001
+    sab_bias_ref   width_um    0.799  1.201
+    sab_bias_ref   helper_ohm  399    1001
+    sab_bias_ref   bleed_ohm   1499   2751
 }
 
 foreach {cell name low high} $cases {
@@ -55,6 +54,10 @@ test recipes-garbled "a value that is no number is refused" -body {
 test recipes-unknown "a misspelt argument is refused" -body {
     limit_error sab_cml_buf_x1 tial_ua 800
 } -match glob -result "unknown argument tial_ua*"
+
+test recipes-ref-ohm "the reference has no collector resistor to size" -body {
+    limit_error sab_bias_ref ref_ohm 626
+} -match glob -result "unknown argument ref_ohm*"
 
 test recipes-odd "an argument without a value is refused" -body {
     limit_error sab_bias_ref bleed_ohm

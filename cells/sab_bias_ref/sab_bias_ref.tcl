@@ -1,42 +1,45 @@
 # ============================================================================
-# sab_bias_ref.tcl    Tail bias reference with beta helper and bleed
+# sab_bias_ref.tcl    Tail bias reference with cascode, beta helper and bleed
 # ============================================================================
 
-# The reference is one tail unit exactly as drawn in the logic cells.  Its
-# collector resistor drops about 0.5 V to keep it under 1.5 V collector-
-# emitter at -40 C.  The bleed sinks about 0.4 mA from VB, which sets the
-# helper's current whatever the number of tails on VB and pulls VB down
+# The reference is one tail unit without its series collector resistor,
+# because the cascode above it already holds it near one VBE and a resistor
+# there would saturate it.  The bleed sinks about 0.4 mA from VB, which sets
+# the helper's current whatever the number of tails on VB and pulls VB down
 # when IREF stops.
 proc sab_bias_ref {template args} {
     set options [::sab::sizing::options {
         width_um    1.0
-        ref_ohm     626
         helper_ohm  768
         bleed_ohm   2603
     } $args]
     dict with options {}
 
-    ::sab::sizing::check_range width_um   $width_um 0.5 2.0
-    ::sab::sizing::check_range ref_ohm    $ref_ohm 400 1000
-    ::sab::sizing::check_range helper_ohm $helper_ohm 400 1500
-    ::sab::sizing::check_range bleed_ohm  $bleed_ohm 1500 4000
+    # The ranges hold every combination inside the 46-site frame.  The width
+    # must match the logic cells' resistors, or the reference is no longer a
+    # replica of their tail unit.
+    ::sab::sizing::check_range width_um   $width_um 0.8 1.2
+    ::sab::sizing::check_range helper_ohm $helper_ohm 400 1000
+    ::sab::sizing::check_range bleed_ohm  $bleed_ohm 1500 2750
 
     # Sizes
     set degen_l  [::sab::sizing::rppd_length [dict get $template degen_ohm] $width_um]
-    set ref_l    [::sab::sizing::rppd_length $ref_ohm $width_um]
     set helper_l [::sab::sizing::rppd_length $helper_ohm $width_um]
     set bleed_l  [::sab::sizing::rppd_length $bleed_ohm $width_um]
 
-    set sites 47
+    set sites 46
     set width [expr {$sites * [dict get $template site_width]}]
     ::sab::rails::frame $template $width
 
-    # Placement: reference tail unit and helper in 15-site columns, the
-    # helper 90 steps higher so that both emitters line up, the bleed in a
-    # column of its own
+    # Placement: reference and cascode stacked in one 15-site column, the
+    # helper in the next one 90 steps higher so that its emitter lines up
+    # with the flipped reference's, the bleed in a column of its own
     set npn [::sab::devices::npn_footprint]
     set placement [dict create]
-    set placement [::sab::devices::place_tail $placement R $ref_l $degen_l -xy {6 1444}]
+    set placement [::sab::grid::relplace $placement RQ $npn -xy {6 1444}]
+    set placement [::sab::grid::relplace $placement RE [::sab::devices::rppd_footprint $degen_l] \
+        -ref RQ -direction bottom -xy {0 -132}]
+    set placement [::sab::grid::relplace $placement CQ $npn -ref RQ -direction top -xy {0 100}]
     set placement [::sab::grid::relplace $placement HQ $npn -ref RQ -direction right -xy {0 90}]
     set placement [::sab::grid::relplace $placement HR [::sab::devices::rppd_footprint $helper_l] \
         -ref HQ -direction top -xy {0 352}]
@@ -45,11 +48,41 @@ proc sab_bias_ref {template args} {
 
     set vb [::sab::rails::rail_y $template vb]
 
-    # Reference tail unit
-    set tail [::sab::devices::tail_unit $template $placement R $width_um $ref_l $degen_l]
-    set rr [dict get $tail collector_resistor]
-    set x_ref [dict get [dict get $tail npn] x]
+    # Reference, flipped so that its base faces VB
+    lassign [::sab::devices::anchor $placement RQ MX] x_ref ref_y
+    set qr [::sab::devices::npn XRQ $x_ref $ref_y MX]
+    set re [::sab::devices::rppd XRE {*}[::sab::devices::anchor $placement RE rppd] $width_um $degen_l]
     set x_iref [expr {$x_ref + 8 * [dict get $template m2_pitch]}]
+
+    # Reference base to VB
+    lassign [dict get $qr base] b_x1 b_y1 b_x2 b_y2
+    set base_y [expr {($b_y1 + $b_y2) / 2.0}]
+    set vb_x [expr {$x_ref + 1.9}]
+    ::sab::draw::rect m1 [expr {$b_x2 - 0.1}] $b_y1 [expr {$vb_x + 0.2}] $b_y2
+    ::sab::draw::via1 $vb_x $base_y
+    ::sab::draw::wire m2 0.4 $vb_x $base_y $vb_x $vb
+    ::sab::draw::via2 $vb_x $vb
+
+    # Reference emitter through the degeneration to VEE
+    lassign [dict get $qr emitter] - e_y1 - -
+    lassign [::sab::devices::center [dict get $re top]] - re_top_y
+    ::sab::draw::rect m2 [expr {$x_ref - 0.4}] $re_top_y [expr {$x_ref + 0.4}] [expr {$e_y1 + 0.3}]
+    ::sab::devices::drop_to_vee $template $re
+
+    # Cascode, collector and base joined on Metal1 at its right side
+    lassign [::sab::devices::anchor $placement CQ N] x_cascode cascode_y
+    set qc [::sab::devices::npn XCQ $x_cascode $cascode_y N]
+    lassign [dict get $qc base] - cb_y1 - cb_y2
+    lassign [dict get $qc collector] - - - cc_y2
+    ::sab::draw::rect m1 [expr {$x_cascode + 0.8}] $cb_y1 [expr {$x_cascode + 1.6}] $cc_y2
+
+    # Reference collector up the left side to the cascode's emitter.  The
+    # strip enters the emitter's Metal1 between the base and collector pins.
+    lassign [dict get $qr collector] c_x1 c_y1 - c_y2
+    set side_x [expr {$x_ref - 1.95}]
+    ::sab::draw::rect m1 [expr {$side_x - 0.25}] $c_y1 [expr {$c_x1 + 0.1}] $c_y2
+    ::sab::draw::rect m1 [expr {$side_x - 0.25}] $c_y1 [expr {$side_x + 0.25}] [expr {$cascode_y + 0.3}]
+    ::sab::draw::rect m1 [expr {$side_x - 0.25}] [expr {$cascode_y - 0.3}] $x_cascode [expr {$cascode_y + 0.3}]
 
     # Beta helper and its collector resistor to VCC
     lassign [::sab::devices::anchor $placement HQ N] x_helper row
@@ -63,15 +96,14 @@ proc sab_bias_ref {template args} {
         [expr {$x_helper + 0.3}] [expr {$vb + 0.2}]
     ::sab::draw::via2 $x_helper $vb
 
-    # IREF: helper base and the reference collector resistor's top
-    lassign [dict get $qh base] b_x1 b_y1 - b_y2
-    set base_y [expr {($b_y1 + $b_y2) / 2.0}]
-    ::sab::draw::rect m1 [expr {$x_iref - 0.2}] $b_y1 [expr {$b_x1 + 0.1}] $b_y2
-    ::sab::draw::via1 $x_iref $base_y
-    lassign [::sab::devices::center [dict get $rr top]] rr_x rr_y
-    ::sab::draw::via2 $x_iref $rr_y
-    ::sab::draw::via2 $rr_x $rr_y
-    ::sab::draw::wire m3 0.5 $rr_x $rr_y $x_iref $rr_y
+    # IREF: helper base and cascode base on one Metal2 line
+    lassign [dict get $qh base] hb_x1 hb_y1 - hb_y2
+    set helper_base_y [expr {($hb_y1 + $hb_y2) / 2.0}]
+    ::sab::draw::rect m1 [expr {$x_iref - 0.2}] $hb_y1 [expr {$hb_x1 + 0.1}] $hb_y2
+    ::sab::draw::via1 $x_iref $helper_base_y
+    set cascode_base_y [expr {($cb_y1 + $cb_y2) / 2.0}]
+    ::sab::draw::rect m1 [expr {$x_cascode + 1.5}] $cb_y1 [expr {$x_iref + 0.2}] $cb_y2
+    ::sab::draw::via1 $x_iref $cascode_base_y
 
     # Bleed from VB to VEE
     lassign [::sab::devices::anchor $placement BR rppd] x_bleed bleed_y
@@ -82,6 +114,7 @@ proc sab_bias_ref {template args} {
     ::sab::devices::drop_to_vee $template $rb
 
     # Ports
-    ::sab::draw::pin IREF m2 [expr {$x_iref - 0.12}] $base_y [expr {$x_iref + 0.12}] $rr_y 1 input signal
+    ::sab::draw::pin IREF m2 [expr {$x_iref - 0.12}] $helper_base_y [expr {$x_iref + 0.12}] $cascode_base_y \
+        1 input signal
     ::sab::rails::supply_pins $template $width 2 output
 }
