@@ -5,16 +5,14 @@ soa_sab_bias_ref safe operating area bench
 
 * Drive   IREF of 800 uA from VCC into each reference, DC, over the box that
 *         the row gives
-* Load    vb_light on one tail unit (XT0), vb_heavy on 32 tail units (XH),
-*         all held with A at vdd and A_N at vdd - 0.3
+* Load    vb_light on one tail unit (XT0), vb_heavy on 32 tail units (XH1
+*         to XH32), all held with A at vdd and A_N at vdd - 0.3
 
 * The helper sees its highest VCE with the lightest VB load and the reference
 * with the heaviest, so two references run side by side, one feeding a single
 * tail unit and one feeding 32.
-*
-* Note that in a schematic run at tt ngspice applied m=32 on XH to its rppd
-* resistors but not to its npn13G2, so the heavy reference fed the base
-* current of one device at 5.5 mA rather than of 32 tail units.
+* The 32 tail units are separate instances, because ngspice multiplies the
+* rppd resistors of an instance with m=32 but not its npn13G2 devices.
 
 * supply and held inputs
 VCC   vcc  0 {vdd}
@@ -29,8 +27,39 @@ XT0    a a_n yt0 yt0_n vb_light vcc 0 sab_cml_buf_x1
 * heavy load
 IHEAVY vcc iref_heavy 800u
 XHEAVY iref_heavy vb_heavy vcc 0 sab_bias_ref
-* 32 tail units as one instance of multiplicity 32
-XH   a a_n yh   yh_n   vb_heavy vcc 0 sab_cml_buf_x1 m=32
+* 32 tail units
+XH1  a a_n yh1 yh1_n vb_heavy vcc 0 sab_cml_buf_x1
+XH2  a a_n yh2 yh2_n vb_heavy vcc 0 sab_cml_buf_x1
+XH3  a a_n yh3 yh3_n vb_heavy vcc 0 sab_cml_buf_x1
+XH4  a a_n yh4 yh4_n vb_heavy vcc 0 sab_cml_buf_x1
+XH5  a a_n yh5 yh5_n vb_heavy vcc 0 sab_cml_buf_x1
+XH6  a a_n yh6 yh6_n vb_heavy vcc 0 sab_cml_buf_x1
+XH7  a a_n yh7 yh7_n vb_heavy vcc 0 sab_cml_buf_x1
+XH8  a a_n yh8 yh8_n vb_heavy vcc 0 sab_cml_buf_x1
+XH9  a a_n yh9 yh9_n vb_heavy vcc 0 sab_cml_buf_x1
+XH10 a a_n yh10 yh10_n vb_heavy vcc 0 sab_cml_buf_x1
+XH11 a a_n yh11 yh11_n vb_heavy vcc 0 sab_cml_buf_x1
+XH12 a a_n yh12 yh12_n vb_heavy vcc 0 sab_cml_buf_x1
+XH13 a a_n yh13 yh13_n vb_heavy vcc 0 sab_cml_buf_x1
+XH14 a a_n yh14 yh14_n vb_heavy vcc 0 sab_cml_buf_x1
+XH15 a a_n yh15 yh15_n vb_heavy vcc 0 sab_cml_buf_x1
+XH16 a a_n yh16 yh16_n vb_heavy vcc 0 sab_cml_buf_x1
+XH17 a a_n yh17 yh17_n vb_heavy vcc 0 sab_cml_buf_x1
+XH18 a a_n yh18 yh18_n vb_heavy vcc 0 sab_cml_buf_x1
+XH19 a a_n yh19 yh19_n vb_heavy vcc 0 sab_cml_buf_x1
+XH20 a a_n yh20 yh20_n vb_heavy vcc 0 sab_cml_buf_x1
+XH21 a a_n yh21 yh21_n vb_heavy vcc 0 sab_cml_buf_x1
+XH22 a a_n yh22 yh22_n vb_heavy vcc 0 sab_cml_buf_x1
+XH23 a a_n yh23 yh23_n vb_heavy vcc 0 sab_cml_buf_x1
+XH24 a a_n yh24 yh24_n vb_heavy vcc 0 sab_cml_buf_x1
+XH25 a a_n yh25 yh25_n vb_heavy vcc 0 sab_cml_buf_x1
+XH26 a a_n yh26 yh26_n vb_heavy vcc 0 sab_cml_buf_x1
+XH27 a a_n yh27 yh27_n vb_heavy vcc 0 sab_cml_buf_x1
+XH28 a a_n yh28 yh28_n vb_heavy vcc 0 sab_cml_buf_x1
+XH29 a a_n yh29 yh29_n vb_heavy vcc 0 sab_cml_buf_x1
+XH30 a a_n yh30 yh30_n vb_heavy vcc 0 sab_cml_buf_x1
+XH31 a a_n yh31 yh31_n vb_heavy vcc 0 sab_cml_buf_x1
+XH32 a a_n yh32 yh32_n vb_heavy vcc 0 sab_cml_buf_x1
 
 .control
 set num_threads=1

@@ -143,12 +143,9 @@ served, in the sizing runs of the first two cells, and case 3 again on the extra
      - With VCC on and IREF off, tails and the helper see more than 1.8 V collector-emitter.
      - still open
      - Held: 2.43 V on the tails and 2.625 V on the helper at 2.625 V, 125 C with the bleed
-       holding VB at 0 V (schematic). The suggested order, IREF first and VCC after, fails too:
-       the own row power_up_vce ramps VCC with IREF already flowing and the reference device
-       reaches 1.61 to 1.88 V over the box on the extracted netlists, because the helper
-       saturates while VCC is low. A schematic ramp of VCC and IREF together gives 1.55 V at
-       125 C. No safe sequence is established (``sab:spec:power_up_vce``,
-       ``review:case3_iref_off``).
+       holding VB at 0 V (schematic). Power-up with IREF from a source on VCC is met since the
+       cascode (finding 16, row power_up_vce, 1.36 V at most). The IREF-off state is unchanged
+       (``review:case3_iref_off``).
    * - 4
      - VEE drop across a block cuts tail current and swing.
      - not built yet
@@ -201,8 +198,14 @@ unless a test is named.
      - The reference reaches 1.65 V collector-emitter while VCC ramps with IREF from a source
        on VCC.
      - serious
-     - BIAS_FIX
-     - BIAS_RUN
+     - A diode-connected npn13G2 cascode over the reference, base and collector on IREF, its
+       emitter on the reference's collector. The reference's collector resistor is removed,
+       because under the cascode its drop adds to the forward base-collector voltage (0.59 V
+       with the former 626 ohm, 0.26 V with 250 ohm and 0.05 V without it, schematic).
+     - Own row power_up_vce, VCC ramped with IREF from a source on VCC that stops at VCC,
+       over the box: 0.93 to 1.36 V on the extracted netlists, the highest on a buffer's tail
+       at the end of the ramp (sf, 125 C, 2.625 V). The former cell gave 1.61 to 1.88 V.
+       bias_ref_vce 1.351 V at most, bias_ref_tail 798.3 to 811.0 uA.
    * - 17
      - A 1.0 pF MIM does not fit a 27 um cell with the Metal5 rules.
      - minor
@@ -240,18 +243,18 @@ sab_cml_buf_x1 input and 5 fF on each output), through the spec check of ``signo
    * - tt
      - 34.2
      - 273
-     - 5.57
-     - 44.4
+     - 5.42
+     - 43.7
    * - ss
      - 30.7
      - 245
-     - 3.45
-     - 27.6
+     - 3.41
+     - 27.4
    * - sf
      - 33.3
      - 266
-     - 4.82
-     - 38.5
+     - 4.71
+     - 38.0
 
 5. Not examined
 ===============

@@ -54,12 +54,35 @@ The stages of the build are listed below.
 
 The cells drawn so far are listed below. The rest of the plan is listed in `signoff/pending`.
 
-| Cell | Function | Ports |
-|---|---|---|
-| sab_bias_ref | VB for the tail units from IREF (0.8 mA in) | IREF VB VCC VEE |
-| sab_cml_buf_x1 | Y = A, one 0.8 mA tail unit | A A_N Y Y_N VB VCC VEE |
+| Cell | Function | Ports | Size |
+|---|---|---|---|
+| sab_bias_ref | VB for the tail units from IREF | IREF VB VCC VEE | 46 sites, 22.08 x 26.46 um |
+| sab_cml_buf_x1 | Y = A, one 0.8 mA tail unit, filtered loads | A A_N Y Y_N VB VCC VEE | 57 sites, 27.36 x 26.46 um |
 
-The collector-emitter limit of 1.5 V is met in steady operation only. With IREF off and VCC up
-the tail devices carry no current and see nearly the full supply, and with IREF flowing while VCC
-ramps up the reference device exceeds the limit (`signoff/pending`, row power_up_vce). No
-power-up sequence is specified yet.
+IREF must be 800 uA from a current source on VCC whose output stops at VCC, and it must be up
+whenever VCC is. A diode-connected cascode over the reference keeps every device of
+sab_bias_ref within the 1.5 V collector-emitter limit while VCC ramps up with such a source (row
+power_up_vce). With IREF off and VCC up, every tail is off with its base at VEE and sees about
+2.4 V, which is still open (`signoff/pending`, review:case3_iref_off).
+
+Each logic cell draws its load current through a supply filter of its own. An rsil runs from
+VCC to a local node VCCL that feeds the loads, and a cmim between Metal5 and TopMetal1 over the
+whole cell holds VCCL to VEE. The rsil is sized at res_wcs and 125 C, so that its drop stays
+within 40 mV and Y high within the L1 window. The cells reserve Metal5, TopVia1 and TopMetal1
+(`tech/template.tcl`), and their LEF views obstruct those layers, so a block routes on Metal1 to
+Metal4.
+
+## 5. Supply current
+
+The table below gives the peak-to-peak supply current of sab_cml_buf_x1 over one settled
+1 GHz period with 20 ps input edges and one sab_cml_buf_x1 input plus 5 fF on each output, from
+the spec check of `signoff run signoff/sab.toml` on the extracted netlist. The specification
+allows 10 %, with a stretch goal of 3 %.
+
+| Corner | Share of the mean | Peak to peak |
+|---|---|---|
+| tt | 5.42 % | 43.7 uA |
+| ss | 3.41 % | 27.4 uA |
+| sf | 4.71 % | 38.0 uA |
+
+The same bench gives 34.2 % (273 uA) at tt without the filter.
