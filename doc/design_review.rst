@@ -177,7 +177,7 @@ unless a test is named.
        current, which leaves 10 mV of the window. sab_cml_buf_x1 draws 1.50 by 6.14 um:
        34.1 ohm at tt, 50.0 ohm at res_wcs and 125 C.
      - ``logic`` of sab_cml_buf_x1 at tt, ss and sf with the L1 levels. The soa bench puts Y
-       high at most 41.9 mV below VCC (ss, 125 C, 2.625 V) and the row buf_x1_vbc at 0.373 V.
+       high at most 42.2 mV below VCC (ss, 125 C, 2.625 V) and the row buf_x1_vbc at 0.375 V.
        Tests sizing-7 (the 58.5 mV case is refused) and sizing-8 against hand calculations,
        and filter-1 against ngspice.
    * - 14
