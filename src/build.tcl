@@ -2,7 +2,8 @@
 # build.tcl    Magic batch driver that builds one cell
 # ============================================================================
 #
-# Run from the repository root:
+# Run from the repository root, with SAB_ARGS="name value ..." for
+# arguments other than the recipe's defaults:
 #   SAB_CELL=NAME magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc src/build.tcl
 
 set root [pwd]
@@ -11,6 +12,13 @@ if {![info exists env(SAB_CELL)] || $env(SAB_CELL) eq ""} {
     quit -noprompt
 }
 set cell $env(SAB_CELL)
+
+# Recipe arguments as name value pairs, for trial builds away from the
+# defaults
+set arguments {}
+if {[info exists env(SAB_ARGS)]} {
+    set arguments $env(SAB_ARGS)
+}
 set recipe [file join $root cells $cell $cell.tcl]
 set npn_dir [file join $root build npn]
 set out_dir [file join $root build magic]
@@ -34,7 +42,7 @@ if {[catch {
     load $cell -silent
     ::sab::devices::load_npn $npn_dir 1
     load $cell
-    $cell $template
+    $cell $template {*}$arguments
     select top cell
     property LEFclass CORE
     property LEFsite sab_site

@@ -73,7 +73,7 @@ proc ::sab::devices::rsil_footprint {w l} {
 }
 
 # Physical anchor of a placed footprint: the emitter centre of an npn13G2
-# (N or MX) or the centre of an rppd
+# (N or MX) or the centre of a resistor
 proc ::sab::devices::anchor {placement name kind} {
     variable npn_shape
     lassign [dict get $placement $name] x y w h
@@ -84,7 +84,7 @@ proc ::sab::devices::anchor {placement name kind} {
     switch -- $kind {
         N      { set center_y [expr {$bottom - $psd_y1}] }
         MX     { set center_y [expr {$bottom + $psd_y2}] }
-        rppd   { set center_y [expr {$bottom + $h * [::sab::grid::phys mfg 1] / 2.0}] }
+        rppd - rsil { set center_y [expr {$bottom + $h * [::sab::grid::phys mfg 1] / 2.0}] }
         default { error "devices: no anchor for kind '$kind'" }
     }
     return [list [expr {round($center_x * 1000) / 1000.0}] [expr {round($center_y * 1000) / 1000.0}]]
@@ -369,7 +369,7 @@ proc ::sab::devices::supply_filter {template width placement tail ref sizing str
     lassign [dict get $placement $ref] - ref_y - ref_h
     set rise [expr {round(($low + $high) / 2.0 / [::sab::grid::phys mfg 1]) - $ref_y - $ref_h / 2}]
     set placement [::sab::grid::relplace $placement RF $footprint -ref $ref -direction right -xy [list 1 $rise]]
-    set resistor [rsil XRF {*}[anchor $placement RF rppd] $w $l]
+    set resistor [rsil XRF {*}[anchor $placement RF rsil] $w $l]
     set x [dict get $resistor x]
 
     # Upper head straight into the VCC rail
