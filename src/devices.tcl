@@ -344,51 +344,46 @@ proc ::sab::devices::filter_cap {template width vee_x} {
     return $cap
 }
 
-# Load branch filter beside a tail unit: an rsil from the upper VCC rail
-# down to the local supply VCCL, a Metal1 strip from strip_x1 to the rsil
-# between the loads and the rail, and the cmim over the cell with its
-# Metal5 plate reached from the strip at stack_x.  The rsil stands right
-# of the tail's collector resistor (ref) with its poly 0.49 um clear of
-# the tail's pSD, because its salicide block reaches 0.18 um past the
-# poly and must stay 0.31 um from pSD (Rsil.e, EXTB.c).  Returns the
-# placement, the strip's centre line and both devices.
+# Load branch filter beside a tail unit: an rsil from VCC up to the local
+# supply VCCL, a Metal1 strip from strip_x1 to the rsil between the loads
+# and the upper VCC rail, and the cmim over the cell with its Metal5 plate
+# reached from the strip at stack_x.  The rsil stands right of the tail's
+# collector resistor (ref) with its upper head in the strip, and its poly
+# must stay 0.49 um clear of the tail's pSD, because its salicide block
+# reaches 0.18 um past the poly and must stay 0.31 um from pSD (Rsil.e,
+# EXTB.c).  Returns the placement, the strip's centre line and both
+# devices.
 proc ::sab::devices::supply_filter {template width placement tail ref sizing strip_x1 stack_x min_ff} {
     set w [dict get $sizing w_um]
     set l [dict get $sizing l_um]
 
-    # Place the rsil between the tail's pSD and the inner ring's NWell
+    # VCCL strip 0.30 um below the rail, 0.8 um for the whole branch
+    # current at 1 mA per um
+    set vcc_top [::sab::rails::rail_y $template vcc_top]
+    set strip_y [expr {$vcc_top - [dict get $template vcc_rail_width] / 2.0 - 0.7}]
+    set strip_top [expr {$strip_y + 0.4}]
+
+    # rsil placed with its upper head's Metal1 at the top of the strip
+    set center [expr {$strip_top - 0.305 - $l / 2.0}]
     lassign [dict get [dict get $tail npn] psd] - - - psd_top
-    set well_y [expr {[dict get $template site_height] - [dict get $template ntap_rail_offset] \
-        - [dict get $template nwell_enclosure] - [dict get $template device_space]}]
-    set low  [expr {$psd_top + 0.49 + 0.35 + $l / 2.0}]
-    set high [expr {$well_y - 0.35 - $l / 2.0}]
-    if {$low > $high} {
-        error "devices: a filter rsil $l um long does not fit above the tail"
+    if {$center - $l / 2.0 - 0.35 < $psd_top + 0.49} {
+        error "devices: a filter rsil $l um long does not fit between the tail and VCCL"
     }
     set footprint [rsil_footprint $w $l]
     lassign [dict get $placement $ref] - ref_y - ref_h
-    set rise [expr {round(($low + $high) / 2.0 / [::sab::grid::phys mfg 1]) - $ref_y - $ref_h / 2}]
+    set rise [expr {round($center / [::sab::grid::phys mfg 1]) - $ref_y - $ref_h / 2}]
     set placement [::sab::grid::relplace $placement RF $footprint -ref $ref -direction right -xy [list 1 $rise]]
     set resistor [rsil XRF {*}[anchor $placement RF rsil] $w $l]
-    set x [dict get $resistor x]
-
-    # Upper head straight into the VCC rail
-    lassign [dict get $resistor top] head_x1 head_y1 head_x2 -
-    set vcc_top [::sab::rails::rail_y $template vcc_top]
-    ::sab::draw::rect m1 $head_x1 $head_y1 $head_x2 $vcc_top
-
-    # VCCL strip, 0.8 um for the whole branch current at 1 mA per um
-    set strip_y [expr {$vcc_top - [dict get $template vcc_rail_width] / 2.0 - 0.7}]
-    set drop_x [expr {$x - $w / 2.0 - 0.18}]
-    ::sab::draw::rect m1 $strip_x1 [expr {$strip_y - 0.4}] [expr {$drop_x + 0.375}] [expr {$strip_y + 0.4}]
+    lassign [dict get $resistor top] - - head_x2 -
+    ::sab::draw::rect m1 $strip_x1 [expr {$strip_y - 0.4}] $head_x2 $strip_top
     label VCCL c m1
 
-    # Lower head to the strip on Metal2 along the rsil's left edge, with
-    # four Via1 cuts for the branch current (0.4 mA a cut)
-    lassign [dict get $resistor bottom] - - - head_y2
-    ::sab::draw::rect m2 [expr {$drop_x - 0.225}] [expr {$head_y2 - 0.45}] $x $head_y2
-    ::sab::draw::rect m2 [expr {$drop_x - 0.225}] [expr {$head_y2 - 0.45}] [expr {$drop_x + 0.225}] $strip_y
-    ::sab::draw::via_stack $drop_x $strip_y 1 2
+    # Lower head to the VCC jumper over the right side of the inner ring,
+    # with four Via1 cuts for the branch current (0.4 mA a cut)
+    lassign [dict get $resistor bottom] head_x1 - - head_y2
+    set jumper_x [expr {$width - [dict get $template ntap_side_offset] - [dict get $template ntap_width] / 2.0}]
+    ::sab::draw::rect m1 $head_x1 [expr {$head_y2 - 0.8}] [expr {$jumper_x + 0.375}] $head_y2
+    ::sab::draw::via_stack $jumper_x [expr {$head_y2 - 0.4}] 1 2
 
     # Capacitor with its VEE strap at the cell's centre
     set capacitor [filter_cap $template $width [expr {$width / 2.0}]]

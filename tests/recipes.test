@@ -28,11 +28,11 @@ proc limit_error {cell args} {
 # ----------------------------------------------------------------------------
 
 set cases {
-    sab_cml_buf_x1 tail_ua     399    1201
+    sab_cml_buf_x1 tail_ua     779    1201
     sab_cml_buf_x1 nx          0      2
     sab_cml_buf_x1 swing_v     0.249  0.401
-    sab_cml_buf_x1 width_um    0.499  2.001
-    sab_cml_buf_x1 filter_width_um 0.999 2.001
+    sab_cml_buf_x1 width_um    0.799  1.201
+    sab_cml_buf_x1 filter_width_um 0.999 1.501
     sab_cml_buf_x1 filter_min_ff   99.9  900.1
     sab_bias_ref   width_um    0.799  1.201
     sab_bias_ref   helper_ohm  399    1001

@@ -11,15 +11,17 @@ proc sab_cml_buf_x1 {template args} {
         swing_v         0.308
         width_um        1.0
         filter_width_um 1.5
-        filter_min_ff   600
+        filter_min_ff   700
     } $args]
     dict with options {}
 
-    ::sab::sizing::check_range tail_ua         $tail_ua 400 1200
+    # The filter rsil's length sets the least tail current, and the cell's
+    # width the widest resistors
+    ::sab::sizing::check_range tail_ua         $tail_ua 780 1200
     ::sab::sizing::check_range nx              $nx 1 1
     ::sab::sizing::check_range swing_v         $swing_v 0.25 0.40
-    ::sab::sizing::check_range width_um        $width_um 0.5 2.0
-    ::sab::sizing::check_range filter_width_um $filter_width_um 1.0 2.0
+    ::sab::sizing::check_range width_um        $width_um 0.8 1.2
+    ::sab::sizing::check_range filter_width_um $filter_width_um 1.0 1.5
     ::sab::sizing::check_range filter_min_ff   $filter_min_ff 100 900
 
     # Sizes
