@@ -3,9 +3,14 @@ soa_power_up supply ramp with IREF from a source on VCC
 * soa_power_up.sp    Collector-emitter voltages while VCC ramps up
 * ============================================================================
 
-* IREF comes from a source on VCC whose output stops at VCC, as the
-* library requires.  VCC is ramped from 0 to vdd and the largest
-* collector-emitter voltage of every npn13G2 over the ramp is taken.
+* Drive   VCC ramped from 0 to vdd in DC steps of 0.5 %, IREF of 800 uA from
+*         a source on VCC whose output stops at VCC, over the box that the
+*         row gives
+* Load    VB on one sab_cml_buf_x1 in each input state (XS1, XS0), inputs at
+*         VCC and VCC - 0.3 as VCC ramps
+*
+* The largest collector-emitter voltage of every npn13G2 over the ramp is
+* taken.
 
 * IREF source on VCC
 * Full 800 uA above 0.1 V of headroom, falling on a square law to zero at
