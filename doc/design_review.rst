@@ -243,18 +243,18 @@ sab_cml_buf_x1 input and 5 fF on each output), through the spec check of ``signo
    * - tt
      - 34.2
      - 273
-     - 5.42
-     - 43.7
+     - 5.46
+     - 44.0
    * - ss
      - 30.7
      - 245
-     - 3.41
-     - 27.4
+     - 3.44
+     - 27.6
    * - sf
      - 33.3
      - 266
-     - 4.71
-     - 38.0
+     - 4.75
+     - 38.3
 
 5. Not examined
 ===============

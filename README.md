@@ -81,8 +81,8 @@ allows 10 %, with a stretch goal of 3 %.
 
 | Corner | Share of the mean | Peak to peak |
 |---|---|---|
-| tt | 5.42 % | 43.7 uA |
-| ss | 3.41 % | 27.4 uA |
-| sf | 4.71 % | 38.0 uA |
+| tt | 5.46 % | 44.0 uA |
+| ss | 3.44 % | 27.6 uA |
+| sf | 4.75 % | 38.3 uA |
 
 The same bench gives 34.2 % (273 uA) at tt without the filter.
