@@ -235,24 +235,15 @@ proc ::sab::devices::place_tail {placement prefix collector_l degen_l args} {
     return $placement
 }
 
-# Draws a tail unit placed by place_tail.  The collector is carried up the
-# device's left side to the bottom of the collector resistor; the caller
-# joins the resistor's top.
-proc ::sab::devices::tail_unit {template placement prefix width_um collector_l degen_l} {
+# Draws the tail device of a unit named PREFIX: the npn flipped with its
+# base to VB on the right side, its emitter through the degeneration to VEE.
+# The bias reference uses it alone, under its cascode.
+proc ::sab::devices::tail_device {template placement prefix width_um degen_l} {
     lassign [anchor $placement ${prefix}Q MX] x row
     set q  [npn X${prefix}Q $x $row MX]
-    set rc [rppd X${prefix}RC {*}[anchor $placement ${prefix}RC rppd] $width_um $collector_l]
     set re [rppd X${prefix}RE {*}[anchor $placement ${prefix}RE rppd] $width_um $degen_l]
 
     set vb [::sab::rails::rail_y $template vb]
-
-    # Collector up the left side
-    lassign [dict get $q collector] c_x1 c_y1 c_x2 c_y2
-    lassign [center [dict get $rc bottom]] rc_x rc_y
-    set side_x [expr {$x - 1.95}]
-    ::sab::draw::rect m1 [expr {$side_x - 0.25}] $c_y1 [expr {$c_x1 + 0.1}] $c_y2
-    ::sab::draw::rect m1 [expr {$side_x - 0.25}] $c_y1 [expr {$side_x + 0.25}] [expr {$rc_y + 0.15}]
-    ::sab::draw::rect m1 [expr {$side_x - 0.25}] [expr {$rc_y - 0.15}] $rc_x [expr {$rc_y + 0.15}]
 
     # Base to VB on the right side
     lassign [dict get $q base] b_x1 b_y1 b_x2 b_y2
@@ -269,7 +260,27 @@ proc ::sab::devices::tail_unit {template placement prefix width_um collector_l d
     ::sab::draw::rect m2 [expr {$x - 0.4}] $re_top_y [expr {$x + 0.4}] [expr {$e_y1 + 0.3}]
     drop_to_vee $template $re
 
-    return [dict create npn $q collector_resistor $rc degeneration $re]
+    return [dict create npn $q degeneration $re]
+}
+
+# Draws a tail unit placed by place_tail.  The collector is carried up the
+# device's left side to the bottom of the collector resistor; the caller
+# joins the resistor's top.
+proc ::sab::devices::tail_unit {template placement prefix width_um collector_l degen_l} {
+    set unit [tail_device $template $placement $prefix $width_um $degen_l]
+    set q [dict get $unit npn]
+    set x [dict get $q x]
+    set rc [rppd X${prefix}RC {*}[anchor $placement ${prefix}RC rppd] $width_um $collector_l]
+
+    # Collector up the left side
+    lassign [dict get $q collector] c_x1 c_y1 c_x2 c_y2
+    lassign [center [dict get $rc bottom]] rc_x rc_y
+    set side_x [expr {$x - 1.95}]
+    ::sab::draw::rect m1 [expr {$side_x - 0.25}] $c_y1 [expr {$c_x1 + 0.1}] $c_y2
+    ::sab::draw::rect m1 [expr {$side_x - 0.25}] $c_y1 [expr {$side_x + 0.25}] [expr {$rc_y + 0.15}]
+    ::sab::draw::rect m1 [expr {$side_x - 0.25}] [expr {$rc_y - 0.15}] $rc_x [expr {$rc_y + 0.15}]
+
+    return [dict merge $unit [dict create collector_resistor $rc]]
 }
 
 # ----------------------------------------------------------------------------

@@ -37,7 +37,7 @@ proc sab_bias_ref {template args} {
     set npn [::sab::devices::npn_footprint]
     set placement [dict create]
     set placement [::sab::grid::relplace $placement RQ $npn -xy {6 1444}]
-    set placement [::sab::grid::relplace $placement RE [::sab::devices::rppd_footprint $degen_l] \
+    set placement [::sab::grid::relplace $placement RRE [::sab::devices::rppd_footprint $degen_l] \
         -ref RQ -direction bottom -xy {0 -132}]
     set placement [::sab::grid::relplace $placement CQ $npn -ref RQ -direction top -xy {0 100}]
     set placement [::sab::grid::relplace $placement HQ $npn -ref RQ -direction right -xy {0 90}]
@@ -48,26 +48,11 @@ proc sab_bias_ref {template args} {
 
     set vb [::sab::rails::rail_y $template vb]
 
-    # Reference, flipped so that its base faces VB
-    lassign [::sab::devices::anchor $placement RQ MX] x_ref ref_y
-    set qr [::sab::devices::npn XRQ $x_ref $ref_y MX]
-    set re [::sab::devices::rppd XRE {*}[::sab::devices::anchor $placement RE rppd] $width_um $degen_l]
+    # Reference, the tail device of a logic cell's unit
+    set reference [::sab::devices::tail_device $template $placement R $width_um $degen_l]
+    set qr [dict get $reference npn]
+    set x_ref [dict get $qr x]
     set x_iref [expr {$x_ref + 8 * [dict get $template m2_pitch]}]
-
-    # Reference base to VB
-    lassign [dict get $qr base] b_x1 b_y1 b_x2 b_y2
-    set base_y [expr {($b_y1 + $b_y2) / 2.0}]
-    set vb_x [expr {$x_ref + 1.9}]
-    ::sab::draw::rect m1 [expr {$b_x2 - 0.1}] $b_y1 [expr {$vb_x + 0.2}] $b_y2
-    ::sab::draw::via1 $vb_x $base_y
-    ::sab::draw::wire m2 0.4 $vb_x $base_y $vb_x $vb
-    ::sab::draw::via2 $vb_x $vb
-
-    # Reference emitter through the degeneration to VEE
-    lassign [dict get $qr emitter] - e_y1 - -
-    lassign [::sab::devices::center [dict get $re top]] - re_top_y
-    ::sab::draw::rect m2 [expr {$x_ref - 0.4}] $re_top_y [expr {$x_ref + 0.4}] [expr {$e_y1 + 0.3}]
-    ::sab::devices::drop_to_vee $template $re
 
     # Cascode, collector and base joined on Metal1 at its right side
     lassign [::sab::devices::anchor $placement CQ N] x_cascode cascode_y
