@@ -175,11 +175,20 @@ proc ::sab::sizing::rsil_ohm {w_um l_um {corner typ} {temp_c 25}} {
             + 2.0 * $rsil_end_ohm_um / $w_um) * $factor}]
 }
 
-# Length for a target at typ and 25 C, snapped to the nearest 0.01 um step
-proc ::sab::sizing::rsil_length {ohm w_um} {
+# Unsnapped length of an rsil of width w_um that has the given resistance
+# at a corner and temperature, the inverse of rsil_ohm
+proc ::sab::sizing::rsil_solve {ohm w_um corner temp_c} {
     variable rsil_rsh
     variable rsil_offset_um
     variable rsil_end_ohm_um
+    set body [expr {$ohm / [rsil_temp_factor $temp_c]
+            - 2.0 * $rsil_end_ohm_um / $w_um}]
+    return [expr {$body * ($w_um + $rsil_offset_um)
+            / [corner_value $rsil_rsh $corner]}]
+}
+
+# Length for a target at typ and 25 C, snapped to the nearest 0.01 um step
+proc ::sab::sizing::rsil_length {ohm w_um} {
     variable grid_nm
     variable width_um_min
     variable width_um_max
@@ -190,10 +199,7 @@ proc ::sab::sizing::rsil_length {ohm w_um} {
     }
     check_range w_um $w_um $width_um_min $width_um_max
 
-    set body [expr {$ohm / [rsil_temp_factor 25]
-            - 2.0 * $rsil_end_ohm_um / $w_um}]
-    set length [expr {$body * ($w_um + $rsil_offset_um)
-            / [dict get $rsil_rsh typ]}]
+    set length [rsil_solve $ohm $w_um typ 25]
     set steps [expr {round($length * 1000.0 / $grid_nm)}]
     set snapped [expr {$steps * $grid_nm / 1000.0}]
     if {$snapped < $length_um_min || $snapped > $length_um_max} {
@@ -227,9 +233,6 @@ proc ::sab::sizing::check_drop {branch_ua ohm_worst window_v} {
 # The solved length is snapped down, and one more step is taken off when
 # floating-point rounding leaves the drop just over the window.
 proc ::sab::sizing::filter_resistor {branch_ua window_v w_um} {
-    variable rsil_rsh
-    variable rsil_offset_um
-    variable rsil_end_ohm_um
     variable grid_nm
     variable tail_ua_min
     variable tail_ua_max
@@ -244,10 +247,7 @@ proc ::sab::sizing::filter_resistor {branch_ua window_v w_um} {
     check_range w_um $w_um $width_um_min $width_um_max
 
     set ohm_limit [expr {$window_v / ($branch_ua * 1e-6)}]
-    set body [expr {$ohm_limit / [rsil_temp_factor 125]
-            - 2.0 * $rsil_end_ohm_um / $w_um}]
-    set length [expr {$body * ($w_um + $rsil_offset_um)
-            / [dict get $rsil_rsh wcs]}]
+    set length [rsil_solve $ohm_limit $w_um wcs 125]
     set step [expr {$grid_nm / 1000.0}]
     set steps [expr {int(floor($length / $step + 1e-6))}]
     set steps_min [expr {int(round($length_um_min / $step))}]
