@@ -1,0 +1,937 @@
+# ============================================================================
+# char_sim.test    Liberty and Verilog figures against own ngspice decks
+# ============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root      [file dirname [file dirname [file normalize [info script]]]]
+set cell      sab_cml_buf_x1
+set lib_dir   [file join $root lib]
+set extracted [file join $root build extracted]
+set model     [file join $root cells $cell $cell.v]
+set makefile  [file join $root Makefile]
+
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+    set pdk_root $env(PDK_ROOT)
+} else {
+    set pdk_root /opt/pdk
+}
+
+# ----------------------------------------------------------------------------
+# Corners, fixture and limits
+# ----------------------------------------------------------------------------
+
+# Corners of signoff/sab.limits.toml
+set corners {
+    tt {sections {hbt_typ res_typ cap_typ mos_tt dio_tt} vdd 2.5   temp 25}
+    sf {sections {hbt_wcs res_bcs cap_typ mos_ss dio_ss} vdd 2.375 temp 125}
+}
+
+set model_libraries {
+    hbt {cornerHBT.lib}
+    res {cornerRES.lib}
+    cap {cornerCAP.lib}
+    mos {cornerMOSlv.lib cornerMOShv.lib}
+    dio {cornerDIO.lib}
+}
+set osdi_models {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
+set cell_ports  {A A_N Y Y_N VB VCC VEE}
+
+# L1 input levels, from vdd - 0.30 to vdd
+set input_swing 0.30
+
+# Bias reference and tail
+set iref_amp     800e-6
+set mirror_ratio 1.0
+
+# Rated toggle and its settled window
+set period  1e-9
+set edge    20e-12
+set periods 6
+set settled 2
+
+# Swing floor and the load step that must miss it
+set swing_floor 0.5
+set load_step   1.2
+
+# The hand figure leaves out base currents and the mirror's error, each
+# under 1 %, and 5 % still fails a factor of 2, a unit prefix or a lost
+# VCC factor. The delays differ by about 9 % between rise and fall at the
+# datasheet point, so 3 % fails a swapped pair as well as a factor of 2.
+set power_hand_tolerance 0.05
+set power_op_tolerance   0.01
+set delay_tolerance      0.03
+
+# VB capacitance by a small-signal admittance at a frequency well below
+# the tail's poles, against Liberty's charge over a 10 mV step. The two
+# definitions agree to a few percent, and 20 % still fails a factor of 2.
+set bias_frequency          100e6
+set bias_capacitance_tolerance 0.20
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+proc read_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$what $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Finite plain numbers only
+proc finite_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc make_variable {path name} {
+    set text [read_text $path Makefile]
+    if {![regexp -line "^\\s*$name\\s*:?=\\s*(\\S+)\\s*\$" $text -> value]
+            || ![finite_number $value] || !($value > 0)} {
+        error "$path gives no positive $name"
+    }
+    return $value
+}
+
+# Subcircuit ports, in any order
+proc subckt_ports {path name expected} {
+    set text [read_text $path "extracted netlist"]
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"
+                && [lindex $words 1] eq $name} {
+            set ports [lrange $words 2 end]
+            if {[lsort $ports] ne [lsort $expected]} {
+                error "$path gives $name the ports $ports, expected $expected"
+            }
+            return $ports
+        }
+    }
+    error "$path has no .subckt $name"
+}
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+proc matching_brace {text open} {
+    set depth 0
+    foreach pair [regexp -all -inline -indices -start $open {[{}]} $text] {
+        set at [lindex $pair 0]
+        if {[string index $text $at] eq "\{"} {
+            incr depth
+        } elseif {[incr depth -1] == 0} {
+            return $at
+        }
+    }
+    error "unbalanced braces in the Liberty text"
+}
+
+# Groups of a kind, as name and body
+proc liberty_groups {text kind} {
+    set groups {}
+    set start 0
+    set pattern "\\m${kind}\\s*\\((\[^)\]*)\\)\\s*\\\x7b"
+    while {[regexp -indices -start $start $pattern $text whole label]} {
+        set name [string trim [string range $text {*}$label] " \t\n\""]
+        set open [lindex $whole 1]
+        set close [matching_brace $text $open]
+        lappend groups $name [string range $text [expr {$open + 1}] [expr {$close - 1}]]
+        set start [expr {$close + 1}]
+    }
+    return $groups
+}
+
+proc liberty_group {text kind name where} {
+    set bodies {}
+    foreach {found body} [liberty_groups $text $kind] {
+        if {$found eq $name} {
+            lappend bodies $body
+        }
+    }
+    if {[llength $bodies] != 1} {
+        error "$where holds [llength $bodies] $kind ($name) groups, expected one"
+    }
+    return [lindex $bodies 0]
+}
+
+# Group text without its inner groups
+proc top_level {body} {
+    set kept ""
+    set depth 0
+    foreach char [split $body ""] {
+        if {$char eq "\{"} {
+            incr depth
+        } elseif {$char eq "\}"} {
+            incr depth -1
+        } elseif {$depth == 0} {
+            append kept $char
+        }
+    }
+    return $kept
+}
+
+proc liberty_attribute {body name where} {
+    set found [regexp -all -inline "\\m${name}\\s*:\\s*(\[^;\]*);" [top_level $body]]
+    if {[llength $found] != 2} {
+        error "$where has no single $name"
+    }
+    string trim [lindex $found 1] " \t\n\""
+}
+
+proc liberty_number {body name where} {
+    set value [liberty_attribute $body $name $where]
+    if {![finite_number $value]} {
+        error "$name of $where is no number: '$value'"
+    }
+    return $value
+}
+
+# Rows of a complex attribute
+proc liberty_rows {body name where} {
+    if {![regexp "\\m${name}\\s*\\((\[^)\]*)\\)" [top_level $body] -> inside]} {
+        error "$where has no $name"
+    }
+    set rows {}
+    foreach {whole row} [regexp -all -inline {"([^"]*)"} $inside] {
+        set numbers {}
+        foreach field [split $row ,] {
+            set field [string trim $field]
+            if {![finite_number $field]} {
+                error "$name of $where holds '$field', which is no number"
+            }
+            lappend numbers $field
+        }
+        lappend rows $numbers
+    }
+    if {[llength $rows] == 0} {
+        error "$name of $where is empty"
+    }
+    return $rows
+}
+
+proc unit_scale {text units what} {
+    if {![regexp {^(1|10|100)\s*([a-zA-Z]+)$} $text -> multiplier unit]
+            || ![dict exists $units [string tolower $unit]]} {
+        error "$what '$text' is not understood"
+    }
+    expr {$multiplier * [dict get $units [string tolower $unit]]}
+}
+
+# Library, cell body and units
+proc parse_liberty {text where} {
+    global cell
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\\n} $text " " text
+
+    set libraries [liberty_groups $text library]
+    if {[llength $libraries] != 2} {
+        error "$where holds no single library group"
+    }
+    set library [lindex $libraries 1]
+    set body [liberty_group $library cell $cell $where]
+
+    set time [unit_scale [liberty_attribute $library time_unit $where] \
+            {ps 1e-12 ns 1e-9 us 1e-6} "time_unit of $where"]
+    set power [unit_scale [liberty_attribute $library leakage_power_unit $where] \
+            {pw 1e-12 nw 1e-9 uw 1e-6 mw 1e-3 w 1} "leakage_power_unit of $where"]
+    if {![regexp {\mcapacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*(\w+)\s*\)} \
+            [top_level $library] -> multiplier unit]} {
+        error "$where has no capacitive_load_unit"
+    }
+    set capacitance [unit_scale "$multiplier$unit" {ff 1e-15 pf 1e-12} \
+            "capacitive_load_unit of $where"]
+
+    dict create library $library cell $body where $where \
+            time $time power $power capacitance $capacitance
+}
+
+proc read_liberty {path} {
+    parse_liberty [read_text $path "Liberty file"] $path
+}
+
+proc max_capacitance {liberty pin} {
+    set where "pin $pin of [dict get $liberty where]"
+    set body [liberty_group [dict get $liberty cell] pin $pin $where]
+    expr {[liberty_number $body max_capacitance $where] * [dict get $liberty capacitance]}
+}
+
+# Leakage in watts by state
+proc leakage_power {liberty} {
+    set states [dict create]
+    foreach {name body} [liberty_groups [dict get $liberty cell] leakage_power] {
+        set where "leakage_power of [dict get $liberty where]"
+        set when [liberty_attribute $body when $where]
+        dict set states $when [expr {[liberty_number $body value $where] \
+                * [dict get $liberty power]}]
+    }
+    return $states
+}
+
+proc index_position {indices value what} {
+    set found [lsearch -all -exact -real $indices $value]
+    if {[llength $found] != 1} {
+        error "$what holds no single index [format %g $value]"
+    }
+    return [lindex $found 0]
+}
+
+# Delay table entry in seconds, at library units
+proc delay_entry {liberty pin related table slew load} {
+    set where "pin $pin of [dict get $liberty where]"
+    set pin_body [liberty_group [dict get $liberty cell] pin $pin $where]
+    set timings {}
+    foreach {name body} [liberty_groups $pin_body timing] {
+        if {[liberty_attribute $body related_pin "timing of $where"] eq $related} {
+            lappend timings $body
+        }
+    }
+    if {[llength $timings] != 1} {
+        error "$where holds [llength $timings] timing groups from $related"
+    }
+    set groups [liberty_groups [lindex $timings 0] $table]
+    if {[llength $groups] != 2} {
+        error "$where holds no single $table table"
+    }
+    lassign $groups template body
+
+    set where "$table of $where"
+    if {[regexp {\mindex_1\s*\(} [top_level $body]]} {
+        set slews [lindex [liberty_rows $body index_1 $where] 0]
+        set loads [lindex [liberty_rows $body index_2 $where] 0]
+    } else {
+        set shape [liberty_group [dict get $liberty library] lu_table_template \
+                $template [dict get $liberty where]]
+        set slews [lindex [liberty_rows $shape index_1 "template $template"] 0]
+        set loads [lindex [liberty_rows $shape index_2 "template $template"] 0]
+    }
+    set rows [liberty_rows $body values $where]
+    if {[llength $rows] != [llength $slews]
+            || [lsearch -all -not [lmap row $rows {llength $row}] [llength $loads]] ne ""} {
+        error "$where is not [llength $slews] by [llength $loads]"
+    }
+    set row [index_position $slews $slew "index_1 of $where"]
+    set column [index_position $loads $load "index_2 of $where"]
+    expr {[lindex $rows $row $column] * [dict get $liberty time]}
+}
+
+# ----------------------------------------------------------------------------
+# Verilog
+# ----------------------------------------------------------------------------
+
+# Specify rise and fall in seconds
+proc verilog_delays {path from to} {
+    set text [read_text $path "Verilog model"]
+    regsub -all {//[^\n]*} $text "" text
+    if {![regexp {`timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s*/} $text -> multiplier unit]} {
+        error "$path has no timescale"
+    }
+    set scale [expr {$multiplier * [dict get {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15} $unit]}]
+    set pattern "\\(\\s*$from\\s*=>\\s*$to\\s*\\)\\s*=\\s*\\((\[^)\]*)\\)\\s*;"
+    set found [regexp -all -inline $pattern $text]
+    if {[llength $found] != 2} {
+        error "$path has no single ($from => $to) delay"
+    }
+    set delays [lmap value [split [lindex $found 1] ,] {string trim $value}]
+    if {[llength $delays] != 2} {
+        error "($from => $to) of $path is not a rise and fall pair: [lindex $found 1]"
+    }
+    foreach value $delays {
+        if {![finite_number $value]} {
+            error "($from => $to) of $path holds '$value', which is no number"
+        }
+    }
+    lmap value $delays {expr {$value * $scale}}
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+proc corner_setting {corner name} {
+    global corners
+    if {![dict exists $corners $corner]} {
+        error "no corner $corner"
+    }
+    dict get $corners $corner $name
+}
+
+proc lib_path {corner} {
+    file join $::lib_dir sab_$corner.lib
+}
+
+# Models, cell and fixture. The reference runs from its own copy of VCC,
+# as in signoff/sab.toml, so that vvcc carries the cell's current alone.
+proc deck_head {corner title} {
+    global pdk_root model_libraries extracted cell cell_ports iref_amp
+    set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
+    set vdd [corner_setting $corner vdd]
+
+    set text "* $title\n"
+    foreach section [corner_setting $corner sections] {
+        set kind [lindex [split $section _] 0]
+        foreach library [dict get $model_libraries $kind] {
+            set path [file join $models $library]
+            if {![file readable $path]} {
+                error "model library $path is missing"
+            }
+            append text ".lib $path $section\n"
+        }
+    }
+    append text ".option seed=1\n"
+    append text ".temp [corner_setting $corner temp]\n"
+    append text ".param vdd=$vdd\n"
+
+    set cell_netlist [file join $extracted $cell.spice]
+    set bias_netlist [file join $extracted sab_bias_ref.spice]
+    set ports [subckt_ports $cell_netlist $cell $cell_ports]
+    subckt_ports $bias_netlist sab_bias_ref {IREF VB VCC VEE}
+    append text ".include $cell_netlist\n.include $bias_netlist\n"
+
+    append text "xdut [join $ports] $cell\n"
+    append text "vvcc VCC 0 $vdd\n"
+    append text "vvee VEE 0 0\n"
+    append text "xbias sab_iref VB sab_vcc VEE sab_bias_ref\n"
+    append text "iref sab_vcc sab_iref [format %g $iref_amp]\n"
+    append text "ebias sab_vcc VEE VCC VEE 1\n"
+    return $text
+}
+
+proc rated_load {corner factor} {
+    set liberty [read_liberty [lib_path $corner]]
+    expr {$factor * [max_capacitance $liberty Y]}
+}
+
+# Settled swing at the rated toggle
+proc swing_deck {corner factor} {
+    global period edge periods settled input_swing
+    set load [rated_load $corner $factor]
+    set high [corner_setting $corner vdd]
+    set low [expr {$high - $input_swing}]
+    set width [expr {$period / 2 - $edge}]
+    set stop [expr {$periods * $period}]
+    set from [expr {($periods - $settled) * $period}]
+
+    set text [deck_head $corner "settled swing at $corner, [format %.4g [expr {$load * 1e12}]] pF"]
+    append text [format "va  A   0 pulse(%.6g %.6g 0 %.6g %.6g %.6g %.6g)\n" \
+            $low $high $edge $edge $width $period]
+    append text [format "van A_N 0 pulse(%.6g %.6g 0 %.6g %.6g %.6g %.6g)\n" \
+            $high $low $edge $edge $width $period]
+    append text [format "cy  Y   0 %.6g\ncyn Y_N 0 %.6g\n" $load $load]
+    append text [string map [list @from [format %.6g $from] @stop [format %.6g $stop]] {
+.option reltol=1e-4
+.control
+tran 0.1p @stop 0 1p
+let diff = v(Y) - v(Y_N)
+meas tran diff_max MAX diff from=@from to=@stop
+meas tran diff_min MIN diff from=@from to=@stop
+let swing_mv = (diff_max - diff_min) * 1e3
+print swing_mv
+.endc
+.end
+}]
+    return $text
+}
+
+# Delay of one input edge. A 20-80 % transition is 60 % of a straight ramp.
+proc delay_deck {corner sense} {
+    global makefile input_swing
+    set slew [expr {[make_variable $makefile DATASHEET_SLEW_NS] * 1e-9}]
+    set load [expr {[make_variable $makefile DATASHEET_LOAD_PF] * 1e-12}]
+    set ramp [expr {$slew / 0.6}]
+    set high [corner_setting $corner vdd]
+    set low [expr {$high - $input_swing}]
+    set middle [expr {($low + $high) / 2}]
+    set start 20e-12
+    set stop 2e-9
+
+    if {$sense eq "rise"} {
+        lassign [list $low $high] true_from true_to
+        set keyword RISE
+    } else {
+        lassign [list $high $low] true_from true_to
+        set keyword FALL
+    }
+    set wave "pwl(0 %.6g %.6g %.6g %.6g %.6g %.6g %.6g)"
+    set end [expr {$start + $ramp}]
+
+    set text [deck_head $corner "A to Y $sense at $corner"]
+    append text "va  A   0 [format $wave $true_from $start $true_from $end $true_to $stop $true_to]\n"
+    append text "van A_N 0 [format $wave $true_to $start $true_to $end $true_from $stop $true_from]\n"
+    append text [format "cy  Y   0 %.6g\ncyn Y_N 0 %.6g\n" $load $load]
+    append text [string map [list @stop [format %.6g $stop] @middle [format %.6g $middle] \
+            @edge $keyword] {
+.option reltol=1e-4
+.control
+tran 0.05p @stop 0 0.2p
+meas tran y_first FIND v(Y) AT=0
+meas tran y_last FIND v(Y) AT=@stop
+let y_middle = (y_first + y_last) / 2
+meas tran delay TRIG v(A) VAL=@middle @edge=1 TARG v(Y) VAL=$&y_middle @edge=1
+let delay_ps = delay * 1e12
+let out_swing_mv = (y_last - y_first) * 1e3
+print delay_ps
+print out_swing_mv
+.endc
+.end
+}]
+    return $text
+}
+
+# Standing power of one input state
+proc power_deck {corner state} {
+    global input_swing
+    set vdd [corner_setting $corner vdd]
+    set low [expr {$vdd - $input_swing}]
+    if {$state eq "true"} {
+        lassign [list $vdd $low] true_level false_level
+    } else {
+        lassign [list $low $vdd] true_level false_level
+    }
+    set text [deck_head $corner "standing power at $corner, state $state"]
+    append text [format "va  A   0 %.6g\nvan A_N 0 %.6g\n" $true_level $false_level]
+    append text [string map [list @vdd $vdd] {
+.control
+op
+let power_uw = -@vdd * i(vvcc) * 1e6
+print power_uw
+.endc
+.end
+}]
+    return $text
+}
+
+# Admittance of VB, driven by a unit AC source in series with the fixture
+proc bias_deck {corner} {
+    global bias_frequency input_swing
+    set vdd [corner_setting $corner vdd]
+    set text [deck_head $corner "VB admittance at $corner"]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "xdut"} {
+            set line [lreplace $line 5 5 vb_pin]
+        }
+        lappend lines $line
+    }
+    set text [join $lines \n]
+    append text "vac vb_pin VB dc 0 ac 1\n"
+    append text [format "va  A   0 %.6g\nvan A_N 0 %.6g\n" $vdd [expr {$vdd - $input_swing}]]
+    append text [string map [list @frequency [format %g $bias_frequency]] {
+.control
+ac lin 1 @frequency @frequency
+let bias_cap_ff = abs(imag(i(vac))) / (2 * pi * @frequency) * 1e15
+print bias_cap_ff
+.endc
+.end
+}]
+    return $text
+}
+
+# OSDI models, loaded before the deck
+proc spiceinit_text {} {
+    global pdk_root osdi_models
+    set folder [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi]
+    set text "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+    foreach name $osdi_models {
+        set path [file join $folder $name]
+        if {![file readable $path]} {
+            error "OSDI model $path is missing"
+        }
+        append text "osdi $path\n"
+    }
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Background start, so that the runs overlap
+proc start_run {deck {simulator ngspice}} {
+    if {[auto_execok $simulator] eq ""} {
+        error "$simulator is not on the PATH"
+    }
+    close [file tempfile folder sab_char_sim]
+    file delete $folder
+    file mkdir $folder
+    try {
+        write_text [file join $folder run.sp] $deck
+        write_text [file join $folder .spiceinit] [spiceinit_text]
+        set here [pwd]
+        cd $folder
+        try {
+            set channel [open |[list env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder \
+                    $simulator -b run.sp 2>@1] r]
+        } finally {
+            cd $here
+        }
+    } on error {message options} {
+        file delete -force $folder
+        return -options $options $message
+    }
+    return [list $folder $channel]
+}
+
+# Waits for the run, removes its folder and returns what ngspice printed.
+# ngspice leaves batch mode with status 0 after most errors, so its output
+# is searched for them as well.
+proc finish_run {run} {
+    lassign $run folder channel
+    try {
+        set output [read $channel]
+        if {[catch {close $channel} message]} {
+            error "ngspice failed: [string trim [lindex [split $message \n] 0]]"
+        }
+        foreach line [split $output \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|failed!} $line]} {
+                error "ngspice: [string trim $line]"
+            }
+        }
+        return $output
+    } finally {
+        file delete -force $folder
+    }
+}
+
+# Printed figures, each once
+proc measured {output names} {
+    set values [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $output]
+        if {[llength $found] != 2} {
+            error "ngspice printed no single $name"
+        }
+        set value [lindex $found 1]
+        if {![finite_number $value]} {
+            error "ngspice printed $name as '$value', which is no number"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Empty when within tolerance
+proc disagreement {label value reference tolerance unit} {
+    set off [expr {($value - $reference) / double($reference)}]
+    if {abs($off) <= $tolerance} {
+        return {}
+    }
+    format "%s %.4g %s against %.4g %s, %.2f %% off, tolerance %g %%" $label \
+            $value $unit $reference $unit [expr {100 * $off}] [expr {100 * $tolerance}]
+}
+
+set plan {
+    swing_tt       {swing_deck tt 1.0}            swing_mv
+    swing_tt_over  {swing_deck tt $load_step}     swing_mv
+    swing_sf       {swing_deck sf 1.0}            swing_mv
+    swing_sf_over  {swing_deck sf $load_step}     swing_mv
+    delay_rise     {delay_deck tt rise}           {delay_ps out_swing_mv}
+    delay_fall     {delay_deck tt fall}           {delay_ps out_swing_mv}
+    power_true     {power_deck tt true}           power_uw
+    power_false    {power_deck tt false}          power_uw
+    bias_tt        {bias_deck tt}                 bias_cap_ff
+}
+
+set started [clock milliseconds]
+set results [dict create]
+set running [dict create]
+foreach {name command names} $plan {
+    if {[catch {start_run [eval $command]} run]} {
+        dict set results $name [list error $run]
+    } else {
+        dict set running $name [list $run $names]
+    }
+}
+dict for {name entry} $running {
+    lassign $entry run names
+    if {[catch {measured [finish_run $run] $names} values]} {
+        dict set results $name [list error $values]
+    } else {
+        dict set results $name [list done $values]
+    }
+}
+set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
+
+proc figure {name key} {
+    lassign [dict get $::results $name] status values
+    if {$status ne "done"} {
+        error "$name did not complete: $values"
+    }
+    dict get $values $key
+}
+
+# ----------------------------------------------------------------------------
+# Inputs and tools
+# ----------------------------------------------------------------------------
+
+test char_sim-1.1 {ngspice is on the PATH} -body {
+    expr {[auto_execok ngspice] ne ""}
+} -result 1
+
+test char_sim-1.2 {the extracted netlists hold the cell and the reference} -body {
+    subckt_ports [file join $extracted $cell.spice] $cell $cell_ports
+    subckt_ports [file join $extracted sab_bias_ref.spice] sab_bias_ref {IREF VB VCC VEE}
+    return present
+} -result present
+
+test char_sim-1.3 {the tt and sf Liberty files are read} -body {
+    read_liberty [lib_path tt]
+    read_liberty [lib_path sf]
+    return read
+} -result read
+
+test char_sim-1.4 {the Makefile gives the datasheet point} -body {
+    list [make_variable $makefile DATASHEET_SLEW_NS] \
+            [make_variable $makefile DATASHEET_LOAD_PF]
+} -match regexp -result {^\S+ \S+$}
+
+test char_sim-1.5 {a missing Liberty file fails} -body {
+    read_liberty [file join $root no_lib_here sab_tt.lib]
+} -returnCodes error -match glob -result {Liberty file * is missing}
+
+test char_sim-1.6 {a missing extracted netlist fails} -body {
+    subckt_ports [file join $root no_netlist_here.spice] $cell $cell_ports
+} -returnCodes error -match glob -result {extracted netlist * is missing}
+
+test char_sim-1.7 {a missing simulator fails} -body {
+    start_run "* nothing\n.end\n" [file join $root no_simulator_here]
+} -returnCodes error -match glob -result {* is not on the PATH}
+
+test char_sim-1.8 {an absent meas result fails} -body {
+    measured "diff_max = 2.5e-01\n" swing_mv
+} -returnCodes error -result {ngspice printed no single swing_mv}
+
+test char_sim-1.9 {a garbled meas result fails} -body {
+    list [catch {measured "swing_mv = 5.0e+0x\n" swing_mv} message] $message \
+            [catch {measured "swing_mv = nan\n" swing_mv} message] $message
+} -result {1 {ngspice printed swing_mv as '5.0e+0x', which is no number}\
+        1 {ngspice printed swing_mv as 'nan', which is no number}}
+
+test char_sim-1.10 {a meas that ngspice cannot make fails} -body {
+    set deck "* no crossing\nv1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nr1 a 0 1k\n"
+    append deck ".control\ntran 1p 100p\n"
+    append deck "meas tran delay TRIG v(a) VAL=0.5 RISE=1 TARG v(a) VAL=2 RISE=1\n"
+    append deck "let delay_ps = delay * 1e12\nprint delay_ps\n.endc\n.end\n"
+    measured [finish_run [start_run $deck]] delay_ps
+} -returnCodes error -match glob -result {ngspice*}
+
+test char_sim-1.11 {a Verilog model without the arc fails} -body {
+    close [file tempfile path sab_char_sim.v]
+    write_text $path "`timescale 1ps / 1fs\nmodule m (A, Y);\nendmodule\n"
+    try {
+        verilog_delays $path A Y
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {* has no single (A => Y) delay}
+
+test char_sim-1.12 {a Liberty pin without max_capacitance fails} -body {
+    set text "library (x) {\n time_unit : \"1ns\";\n leakage_power_unit : \"1uW\";\n"
+    append text " capacitive_load_unit (1, pf);\n cell ($cell) {\n"
+    append text "  pin (Y) {\n   direction : output;\n  }\n }\n}\n"
+    max_capacitance [parse_liberty $text bare.lib] Y
+} -returnCodes error -result {pin Y of bare.lib has no single max_capacitance}
+
+# ----------------------------------------------------------------------------
+# max_capacitance at the rated rate
+# ----------------------------------------------------------------------------
+
+proc swing_check {name corner factor meets} {
+    set swing [figure $name swing_mv]
+    set floor [expr {$::swing_floor * 1e3}]
+    set load [expr {[rated_load $corner $factor] * 1e12}]
+    if {$meets ? $swing >= $floor : $swing < $floor} {
+        return {}
+    }
+    format "settled swing %.2f mV at %.4f pF (%g times max_capacitance) at %s,\
+            expected %s %.0f mV" $swing $load $factor $corner \
+            [expr {$meets ? "at least" : "below"}] $floor
+}
+
+test char_sim-2.1 {Y and Y_N state one max_capacitance} -body {
+    set figures {}
+    foreach corner {tt sf} {
+        set liberty [read_liberty [lib_path $corner]]
+        set y [max_capacitance $liberty Y]
+        set y_n [max_capacitance $liberty Y_N]
+        if {$y != $y_n} {
+            lappend figures "$corner Y $y F, Y_N $y_n F"
+        }
+    }
+    return $figures
+} -result {}
+
+test char_sim-2.2 {tt keeps 500 mV at max_capacitance} -body {
+    swing_check swing_tt tt 1.0 1
+} -result {}
+
+test char_sim-2.3 {tt misses 500 mV at 1.2 times max_capacitance} -body {
+    swing_check swing_tt_over tt $load_step 0
+} -result {}
+
+test char_sim-2.4 {sf keeps 500 mV at max_capacitance} -body {
+    swing_check swing_sf sf 1.0 1
+} -result {}
+
+test char_sim-2.5 {sf misses 500 mV at 1.2 times max_capacitance} -body {
+    swing_check swing_sf_over sf $load_step 0
+} -result {}
+
+# ----------------------------------------------------------------------------
+# Standing power at tt
+# ----------------------------------------------------------------------------
+
+# VCC reaches the cell only through the filter rsil, the two loads and the
+# pair's collectors, so in either state it carries the tail current and
+# nothing else. The reference hangs on its own copy of VCC and the pair's
+# base current comes from the input sources.
+proc hand_power {corner} {
+    global iref_amp mirror_ratio
+    set vdd        [corner_setting $corner vdd]
+    set tail_amp   [expr {$mirror_ratio * $iref_amp}]
+    set other_amp  0.0
+    expr {$vdd * ($tail_amp + $other_amp)}
+}
+
+proc lib_leakage {corner when} {
+    set states [leakage_power [read_liberty [lib_path $corner]]]
+    if {![dict exists $states $when]} {
+        error "[lib_path $corner] has no leakage_power when \"$when\""
+    }
+    dict get $states $when
+}
+
+test char_sim-3.1 {leakage_power of A & !A_N against VCC times the tail} -body {
+    disagreement "leakage_power" [expr {[lib_leakage tt "A & !A_N"] * 1e6}] \
+            [expr {[hand_power tt] * 1e6}] $power_hand_tolerance uW
+} -result {}
+
+test char_sim-3.2 {leakage_power of !A & A_N against VCC times the tail} -body {
+    disagreement "leakage_power" [expr {[lib_leakage tt "!A & A_N"] * 1e6}] \
+            [expr {[hand_power tt] * 1e6}] $power_hand_tolerance uW
+} -result {}
+
+test char_sim-3.3 {leakage_power of A & !A_N against an operating point} -body {
+    disagreement "leakage_power" [expr {[lib_leakage tt "A & !A_N"] * 1e6}] \
+            [figure power_true power_uw] $power_op_tolerance uW
+} -result {}
+
+test char_sim-3.4 {leakage_power of !A & A_N against an operating point} -body {
+    disagreement "leakage_power" [expr {[lib_leakage tt "!A & A_N"] * 1e6}] \
+            [figure power_false power_uw] $power_op_tolerance uW
+} -result {}
+
+test char_sim-3.5 {a lost VCC factor or a doubled tail is told apart} -body {
+    set expected [expr {[hand_power tt] * 1e6}]
+    set measured [figure power_true power_uw]
+    list [disagreement "" [expr {$measured / [corner_setting tt vdd]}] \
+            $expected $power_hand_tolerance uW] \
+            [disagreement "" [expr {2 * $measured}] $expected $power_hand_tolerance uW]
+} -match glob -result {{*off*} {*off*}}
+
+# ----------------------------------------------------------------------------
+# A to Y delay at the datasheet point, tt
+# ----------------------------------------------------------------------------
+
+proc simulated_delay {sense} {
+    set name delay_$sense
+    set swing [figure $name out_swing_mv]
+    if {($sense eq "rise") != ($swing > 0)} {
+        error "Y moved [format %.1f $swing] mV when it should $sense"
+    }
+    figure $name delay_ps
+}
+
+proc lib_delay {table} {
+    global makefile
+    delay_entry [read_liberty [lib_path tt]] Y A $table \
+            [make_variable $makefile DATASHEET_SLEW_NS] \
+            [make_variable $makefile DATASHEET_LOAD_PF]
+}
+
+proc model_delay {sense} {
+    lassign [verilog_delays $::model A Y] rise fall
+    expr {($sense eq "rise" ? $rise : $fall)}
+}
+
+test char_sim-4.1 {cell_rise of Y against the simulated rise} -body {
+    disagreement "cell_rise" [expr {[lib_delay cell_rise] * 1e12}] \
+            [simulated_delay rise] $delay_tolerance ps
+} -result {}
+
+test char_sim-4.2 {cell_fall of Y against the simulated fall} -body {
+    disagreement "cell_fall" [expr {[lib_delay cell_fall] * 1e12}] \
+            [simulated_delay fall] $delay_tolerance ps
+} -result {}
+
+test char_sim-4.3 {Verilog (A => Y) rise against the simulated rise} -body {
+    disagreement "specify rise" [expr {[model_delay rise] * 1e12}] \
+            [simulated_delay rise] $delay_tolerance ps
+} -result {}
+
+test char_sim-4.4 {Verilog (A => Y) fall against the simulated fall} -body {
+    disagreement "specify fall" [expr {[model_delay fall] * 1e12}] \
+            [simulated_delay fall] $delay_tolerance ps
+} -result {}
+
+test char_sim-4.5 {a swapped rise and fall pair is told apart} -body {
+    list [disagreement "" [simulated_delay fall] [simulated_delay rise] \
+            $delay_tolerance ps] \
+            [disagreement "" [simulated_delay rise] [simulated_delay fall] \
+            $delay_tolerance ps]
+} -match glob -result {{*off*} {*off*}}
+
+# ----------------------------------------------------------------------------
+# VB capacitance at tt
+# ----------------------------------------------------------------------------
+
+proc lib_capacitance {corner pin} {
+    set liberty [read_liberty [lib_path $corner]]
+    set where "pin $pin of [dict get $liberty where]"
+    set body [liberty_group [dict get $liberty cell] pin $pin $where]
+    expr {[liberty_number $body capacitance $where] * [dict get $liberty capacitance]}
+}
+
+test char_sim-5.1 {the deck's VB port is the cell's fifth} -body {
+    lsearch -exact $cell_ports VB
+} -result 4
+
+test char_sim-5.2 {capacitance of VB against its admittance} -body {
+    disagreement "VB capacitance" [expr {[lib_capacitance tt VB] * 1e15}] \
+            [figure bias_tt bias_cap_ff] $bias_capacitance_tolerance fF
+} -result {}
+
+test char_sim-5.3 {half or twice the admittance's figure is told apart} -body {
+    set measured [figure bias_tt bias_cap_ff]
+    list [disagreement "" [expr {$measured / 2}] $measured $bias_capacitance_tolerance fF] \
+            [disagreement "" [expr {$measured * 2}] $measured $bias_capacitance_tolerance fF]
+} -match glob -result {{*off*} {*off*}}
+
+# ----------------------------------------------------------------------------
+# Figures of this run
+# ----------------------------------------------------------------------------
+
+dict for {name entry} $results {
+    lassign $entry status values
+    if {$status eq "done"} {
+        puts "char_sim: $name [join [dict values [dict map {key value} $values {
+            format "%s %.4f" $key $value
+        }]] {, }]"
+    } else {
+        puts "char_sim: $name failed: $values"
+    }
+}
+puts [format "char_sim: %d runs in %.1f s" [llength [dict keys $results]] $elapsed]
+
+cleanupTests
