@@ -9,12 +9,22 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT KLAYOUT_PATH
 
 CELLS   := sab_bias_ref sab_cml_buf_x1
+CORNERS := tt ss sf
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl
 NPN     := build/npn/npn13G2_nx1.gds
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef) build/lef/sab_site.lef
+LIB     := $(CORNERS:%=build/lib/sab_%.lib) build/lib/sab_char.txt
+NETLIST := $(CELLS:%=build/extracted/%.spice)
+JOBS    ?= $(shell nproc)
 
-.PHONY: all setup cells lef views check test signoff clean
+# Datasheet point: a 20 ps linear input edge (12 ps from 20 to 80 %) and one
+# sab_cml_buf_x1 input (8.2 fF at most over the corners) plus 5 fF of wire.
+# The Verilog delays are the tt Liberty entries at this point.
+DATASHEET_SLEW_NS := 0.012
+DATASHEET_LOAD_PF := 0.013
+
+.PHONY: all setup cells lef extract lib views verilog check test signoff clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -54,9 +64,36 @@ build/lef/sab_site.lef: src/site_lef.tcl tech/template.tcl
 	@mkdir -p build/lef
 	tclsh src/site_lef.tcl $@
 
-# Committed views are copied from build/ and compared by [[rebuilt]]
-views: $(LEF)
+# ----------------------------------------------------------------------------
+# Extraction and characterisation
+# ----------------------------------------------------------------------------
+
+extract: $(NETLIST)
+
+$(NETLIST) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) signoff/sab.toml
+	signoff extract signoff/sab.toml $(CELLS) --out build/extract-log
+
+lib: $(LIB)
+
+$(LIB) &: $(NETLIST) $(LEF) $(wildcard char/*.tcl char/*.py) signoff/sab.toml signoff/sab.limits.toml
+	tclsh char/char.tcl -j $(JOBS) --out build/lib --work build/char \
+	    --point $(DATASHEET_SLEW_NS),$(DATASHEET_LOAD_PF)
+
+# ----------------------------------------------------------------------------
+# Committed views
+# ----------------------------------------------------------------------------
+
+# Copied from build/ and compared by [[rebuilt]]
+views: $(LEF) $(LIB)
 	cp $(LEF) lef/
+	mkdir -p lib
+	cp $(LIB) lib/
+
+# Specify delays of the Verilog models, from the committed tt Liberty
+verilog:
+	tclsh char/verilog_delays.tcl --lib lib/sab_tt.lib \
+	    --slew $(DATASHEET_SLEW_NS) --load $(DATASHEET_LOAD_PF) \
+	    $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 
 # ----------------------------------------------------------------------------
 # Own checks and tests
@@ -68,7 +105,7 @@ check: $(GDS)
 	    $(PYTHON) check/rings.py build/gds/$$cell.gds --cell $$cell || exit 1; \
 	done
 
-test:
+test: extract
 	tclsh tests/all.tcl
 
 signoff: cells

@@ -256,7 +256,42 @@ sab_cml_buf_x1 input and 5 fF on each output), through the spec check of ``signo
      - 4.75
      - 38.3
 
-5. Not examined
+5. Findings of characterisation
+===============================
+
+Characterising sab_cml_buf_x1 against the ``arcs`` check raised the two findings below. The
+figures come from ``signoff run signoff/sab.toml --only liberty,arcs`` on the extracted netlist
+at tt, with a trial Liberty file, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The VB fixture fed sab_bias_ref and its 800 uA IREF from the cell's own VCC, so the
+       leakage that ``arcs`` re-simulates was 5.05 mW for a cell that draws 2.0 mW.
+     - moderate
+     - The fixture feeds the reference from a voltage-controlled copy of VCC, so the cell's
+       VCC source carries the cell's current alone. VB and every bench are unchanged.
+     - ``arcs`` leakage of sab_cml_buf_x1 at tt, ss and sf. ``logic`` is unchanged at every
+       corner.
+   * - 21
+     - The ``arcs`` check takes transition energy as the supply charge less CV2/2 at the full
+       VCC for each switching output. A CML output swings 300 mV, so the cell's energy by that
+       definition is negative (-25.2 fJ for a rise and a fall at 2 fF, tt), and a positive
+       internal power misses it by far more than the factor of 1.35.
+     - moderate
+     - Internal power is characterised by the check's own definition, shared between the two
+       outputs. It is negative, and a power tool that adds CV2/2 at the full supply for each
+       output edge then gets back the cell's flat current.
+     - ``arcs`` energy of Y and Y_N at tt, ss and sf.
+
+6. Not examined
 ===============
 
 No review examined the routed block's power grid beyond a small placement, or the CI time

@@ -44,9 +44,12 @@ The stages of the build are listed below.
 |---|---|
 | cells | builds every cell: GDS in build/gds, LEF in build/lef |
 | lef | the LEF views only |
-| views | copies the built LEF views to the committed lef/ |
+| extract | builds the cells and writes build/extracted/NAME.spice with `signoff extract` |
+| lib | characterises the extracted cells into build/lib/sab_CORNER.lib |
+| views | copies the built LEF and Liberty views to the committed lef/ and lib/ |
+| verilog | writes the Verilog models' specify delays from the committed tt Liberty |
 | check | the library's own template and ring checks on the built cells |
-| test | the tcltest suites, ending in a line `N passed, M failed` |
+| test | extracts, then runs the tcltest suites, ending in a line `N passed, M failed` |
 | signoff | `signoff run signoff/sab.toml` on the built cells |
 | clean | removes build/ |
 
@@ -86,3 +89,36 @@ allows 10 %, with a stretch goal of 3 %.
 | sf | 4.75 % | 38.3 uA |
 
 The same bench gives 34.2 % (273 uA) at tt without the filter.
+
+## 6. Characterisation
+
+`char/char.tcl` characterises each logic cell on the netlist that `signoff extract` writes, at
+each corner of the specification, and writes `build/lib/sab_tt.lib`, `sab_ss.lib` and
+`sab_sf.lib`. It reads the corners, the `levels` and the VB fixture from `signoff/sab.toml`, so
+the cell is driven and loaded exactly as the sign-off checks drive it. Each ngspice run has
+one thread and a folder of its own under build/char, and `make lib JOBS=N` sets the number of
+runs at once.
+
+The tables span input transitions of 4 to 500 ps and loads of 2 fF to 1 pF. Both legs of a
+pair switch together with straight edges between the L1 levels. Delay is taken from the
+input's 50 % point between its levels to the output's 50 % point of its own swing, and
+transition from 20 to 80 % of that swing. The other figures are defined as below.
+
+| Figure | Definition |
+|---|---|
+| capacitance of A, A_N | charge delivered by the input's source over the whole edge, less its standing current, over the 300 mV swing |
+| capacitance of VB | charge through a 10 mV step in series with the fixture's VB, over the pin's change, mean of a step up and a step down |
+| leakage_power | VCC times the settled VCC current in each input state |
+| internal_power | VCC times the charge that VCC delivers over the edge, less the standing current, less CV2/2 at the full VCC for each switching output, shared between the two outputs |
+| max_capacitance | the largest load on each leg at which Y - Y_N still swings 500 mV peak to peak at 1 GHz with 20 ps input edges |
+
+A CML cell draws a constant current, so its supply delivers almost no charge on an edge. A
+power tool still books CV2/2 at the full supply for every output edge, and the negative
+internal power of each output takes that back. The VB fixture draws from its own copy of VCC,
+because one sab_bias_ref feeds up to 32 tail units and its power belongs to none of them.
+sab_bias_ref is not in the Liberty files yet (`signoff/pending`).
+
+The committed views in lib/ are copies made by `make views`, and the `[[rebuilt]]` check of
+`signoff` compares them with a fresh characterisation. The specify delays of each Verilog
+model are the tt table entries at a 12 ps input transition and a 13 fF load, the datasheet
+point in the Makefile, and `make verilog` writes them.
