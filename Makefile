@@ -19,10 +19,10 @@ NETLIST := $(CELLS:%=build/extracted/%.spice)
 JOBS    ?= $(shell nproc)
 
 # Datasheet point: a 20 ps linear input edge (12 ps from 20 to 80 %) and one
-# sab_cml_buf_x1 input (8.2 fF at most over the corners) plus 5 fF of wire.
-# The Verilog delays are the tt Liberty entries at this point.
+# sab_cml_buf_x1 input (9.7 fF at most over the corners) plus 5 fF of wire,
+# rounded up. The Verilog delays are the tt Liberty entries at this point.
 DATASHEET_SLEW_NS := 0.012
-DATASHEET_LOAD_PF := 0.013
+DATASHEET_LOAD_PF := 0.015
 
 .PHONY: all setup cells lef extract lib views verilog check test signoff clean
 .SECONDARY:

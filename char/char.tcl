@@ -10,7 +10,7 @@ foreach part {measure deck pool search cells liberty} {
 namespace eval ::sab::char {
     # Index points, ns and pF
     variable slews {0.004 0.012 0.03 0.06 0.12 0.25 0.5}
-    variable loads {0.002 0.005 0.013 0.03 0.06 0.12 0.25 0.5 1.0}
+    variable loads {0.002 0.005 0.015 0.03 0.06 0.12 0.25 0.5 1.0}
 
     # Thresholds, shares of a swing
     variable thresholds {0.2 0.5 0.8}
@@ -471,7 +471,7 @@ proc ::sab::char::main {argv} {
     set work build/char
     set extracted build/extracted
     set lef_dir build/lef
-    set point {0.012 0.013}
+    set point {0.012 0.015}
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
 
     foreach {option value} $argv {

@@ -57,7 +57,7 @@ set load_step   1.2
 
 # The hand figure leaves out base currents and the mirror's error, each
 # under 1 %, and 5 % still fails a factor of 2, a unit prefix or a lost
-# VCC factor. The delays differ by about 9 % between rise and fall at the
+# VCC factor. The delays differ by about 7 % between rise and fall at the
 # datasheet point, so 3 % fails a swapped pair as well as a factor of 2.
 set power_hand_tolerance 0.05
 set power_op_tolerance   0.01
@@ -893,7 +893,7 @@ test char_sim-4.5 {a swapped rise and fall pair is told apart} -body {
 } -match glob -result {{*off*} {*off*}}
 
 # ----------------------------------------------------------------------------
-# VB capacitance at tt
+# Datasheet load against the rated load
 # ----------------------------------------------------------------------------
 
 proc lib_capacitance {corner pin} {
@@ -902,6 +902,31 @@ proc lib_capacitance {corner pin} {
     set body [liberty_group [dict get $liberty cell] pin $pin $where]
     expr {[liberty_number $body capacitance $where] * [dict get $liberty capacitance]}
 }
+
+# The datasheet point must be no lighter than one sab_cml_buf_x1 input
+# plus 5 fF of wire at any corner, so that no figure is taken light.
+proc lighter_corners {} {
+    global makefile
+    set point [expr {[make_variable $makefile DATASHEET_LOAD_PF] * 1e-12}]
+    set lighter {}
+    foreach corner {tt ss sf} {
+        foreach pin {A A_N} {
+            set rated [expr {[lib_capacitance $corner $pin] + 5e-15}]
+            if {$rated > $point * (1 + 1e-9)} {
+                lappend lighter [format "%s %s %.2f fF" $corner $pin [expr {$rated * 1e15}]]
+            }
+        }
+    }
+    return $lighter
+}
+
+test char_sim-6.1 {the datasheet load covers the rated load at every corner} -body {
+    lighter_corners
+} -result {}
+
+# ----------------------------------------------------------------------------
+# VB capacitance at tt
+# ----------------------------------------------------------------------------
 
 test char_sim-5.1 {the deck's VB port is the cell's fifth} -body {
     lsearch -exact $cell_ports VB

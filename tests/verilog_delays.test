@@ -16,7 +16,12 @@ set make_text [read $makefile]
 close $makefile
 regexp -line {^DATASHEET_SLEW_NS\s*:=\s*(\S+)} $make_text -> datasheet_slew
 regexp -line {^DATASHEET_LOAD_PF\s*:=\s*(\S+)} $make_text -> datasheet_load
-set point [list --slew $datasheet_slew --load $datasheet_load]
+set datasheet_point [list --slew $datasheet_slew --load $datasheet_load]
+
+# Point of the synthetic Liberty case, on its own grid
+set case_slew 0.012
+set case_load 0.013
+set point [list --slew $case_slew --load $case_load]
 
 # ----------------------------------------------------------------------------
 # Work folder and runs
@@ -259,7 +264,7 @@ proc specify_lines {path} {
 test verilog-1.1 {written delays agree with the Liberty entries} -body {
     set model [case_copy verilog_model.v]
     list [generate --lib $case_lib {*}$point $model] \
-            [check_model $model $datasheet_slew $datasheet_load]
+            [check_model $model $case_slew $case_load]
 } -result {{0 {}} {4 arcs agree}}
 
 # Row 1, column 2 of the template tables, and row 0, column 0 of the own
@@ -325,7 +330,7 @@ test verilog-1.6 {cells without arcs keep their models} -body {
 test verilog-1.7 {Liberty time unit of 100ps} -body {
     set lib [case_copy verilog_lib.lib {"1ns" "100ps"}]
     set model [case_copy verilog_model.v]
-    list [generate --lib $lib --slew 0.0012 --load $datasheet_load $model] \
+    list [generate --lib $lib --slew 0.0012 --load $case_load $model] \
             [lindex [specify_lines $model] 0]
 } -result {{0 {}} {    (A   => Y)   = (0.657, 0.703);}}
 
@@ -340,7 +345,7 @@ test verilog-1.9 {timescale of 1ns writes ns to the fs} -body {
     set model [case_copy verilog_model.v {"1ps / 1fs" "1ns / 1fs"}]
     list [generate --lib $case_lib {*}$point $model] \
             [lindex [specify_lines $model] 0] \
-            [check_model $model $datasheet_slew $datasheet_load]
+            [check_model $model $case_slew $case_load]
 } -result {{0 {}} {    (A   => Y)   = (0.006570, 0.007030);} {4 arcs agree}}
 
 # ----------------------------------------------------------------------------
@@ -367,7 +372,7 @@ foreach {name edit reason} $faults {
         set model [case_copy verilog_model.v]
         generate --lib $case_lib {*}$point $model
         write_text faulty.v [string map $edit [read_text $model]]
-        check_model [file join $work faulty.v] $datasheet_slew $datasheet_load
+        check_model [file join $work faulty.v] $case_slew $case_load
     } -match glob -result $reason
 }
 
@@ -471,7 +476,7 @@ test verilog-5.1 {buffer model agrees with lib/sab_tt.lib} -body {
     set model [write_text sab_cml_buf_x1.v [read_text $committed]]
     set pwd [pwd]
     cd $root
-    set run [generate --lib lib/sab_tt.lib {*}$point $model]
+    set run [generate --lib lib/sab_tt.lib {*}$datasheet_point $model]
     cd $pwd
     if {[read_text $model] eq [read_text $committed]} {
         set state "as generated"

@@ -1,0 +1,267 @@
+==========================
+sable-pair CML cells, SG13G2
+==========================
+
+1. Description
+==============
+
+sable-pair is a library of current-mode logic cells in the SiGe HBTs of IHP SG13G2. Each logic
+cell steers a constant tail current of 0.8 mA between two rppd loads, so its supply current stays
+nearly flat while it switches. The cells are meant for dividers, retiming latches and clock
+buffers beside VCOs and LNAs. Every signal is a differential pair at level L1, high near VCC
+and low 300 mV below it, and every cell has VCC, VEE and the tail bias VB.
+
+The cells drawn in this release are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Ports
+     - Size
+     - Area
+   * - sab_bias_ref
+     - VB for up to 32 tail units from IREF
+     - IREF VB VCC VEE
+     - 46 sites, 22.08 x 26.46 um
+     - 584.24 um2
+   * - sab_cml_buf_x1
+     - Y = A, Y_N = A_N
+     - A A_N Y Y_N VB VCC VEE
+     - 57 sites, 27.36 x 26.46 um
+     - 723.95 um2
+
+2. Operating conditions
+=======================
+
+The cells are characterised and signed off at the three corners below. The third corner gives
+the least swing, because a hot, slow HBT meets low load resistance there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HBT
+     - Resistors
+     - VCC
+     - Temperature
+   * - tt
+     - hbt_typ
+     - res_typ
+     - 2.50 V
+     - 25 C
+   * - ss
+     - hbt_wcs
+     - res_wcs
+     - 2.375 V
+     - 125 C
+   * - sf
+     - hbt_wcs
+     - res_bcs
+     - 2.375 V
+     - 125 C
+
+The safe operating area rows also hold over VCC of 2.375 to 2.625 V and -40 to 125 C at each
+corner. VEE and the substrate are at 0 V.
+
+IREF must be 800 uA from a current source on VCC whose output stops at VCC, and it must be up
+whenever VCC is. One sab_bias_ref feeds up to 32 tail units on VB. With IREF off and VCC up,
+every tail is off with its base at VEE and sees about 2.4 V collector-emitter, which is above
+the 1.5 V limit of the npn13G2, so that state must not be held.
+
+3. Bench conditions
+===================
+
+Every figure of a logic cell is taken with the drive and load below. A slower edge or a lighter
+load is never used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Input
+     - differential, L1 levels (VCC - 0.30 V to VCC), linear edges of 20 ps or a fifth of the
+       period, whichever is shorter
+   * - Rate
+     - 1 GHz
+   * - Load of each output leg
+     - the input of one sab_cml_buf_x1 plus 5 fF of wire
+   * - Delay and transition
+     - input 50 % between its levels to output 50 % of its own swing, transition from 20 to 80 %
+   * - Datasheet point of Liberty and Verilog
+     - 12 ps input transition (20 to 80 % of a 20 ps linear edge) and 15 fF on each leg
+
+The 15 fF of the datasheet point covers one sab_cml_buf_x1 input plus 5 fF at every corner, the
+heaviest being 14.65 fF at ss.
+
+4. Summary
+==========
+
+The table below gives each drawn cell at its worst corner, and the tail current over the
+corners. The swing, tail current and supply
+current come from the spec check of ``signoff run signoff/sab.toml`` on the extracted netlists.
+The delay comes from the characterisation of ``make lib`` at the datasheet point, and the
+highest rate from the search of ``make lib`` at the rated load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Differential swing
+     - Tail current
+     - Delay A to Y
+     - Highest rate at 500 mV
+     - Supply current, peak to peak
+     - Area
+   * - sab_cml_buf_x1
+     - 561 mV (sf)
+     - 804.4 to 806.5 uA
+     - 7.37 ps (ss, fall)
+     - 21.4 GHz (sf)
+     - 5.46 % and 44.0 uA (tt)
+     - 723.95 um2
+   * - sab_bias_ref
+     - no logic
+     - 798.3 to 811.0 uA in one tail unit over the box
+     - no logic
+     - no logic
+     - not measured
+     - 584.24 um2
+
+5. sab_cml_buf_x1
+=================
+
+5.1 Switching
+-------------
+
+The figures below come from the spec check of ``signoff run signoff/sab.toml`` at each corner,
+with the bench of section 3. The supply current is the peak to peak of the VCC current over one
+settled period, as a share of its mean and in uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential swing
+     - Tail current
+     - Supply current, share
+     - Supply current, uA
+   * - tt
+     - 617 mV
+     - 806.2 uA
+     - 5.46 %
+     - 44.0 uA
+   * - ss
+     - 661 mV
+     - 804.4 uA
+     - 3.44 %
+     - 27.6 uA
+   * - sf
+     - 561 mV
+     - 806.5 uA
+     - 4.75 %
+     - 38.3 uA
+
+The specification allows 10 % of supply-current deviation, with a stretch goal of 3 % that is
+not met. Without the cell's supply filter the same bench gives 34.2 % (273 uA) at tt.
+
+5.2 Timing
+----------
+
+The figures below are the Liberty entries of ``make lib`` at the datasheet point (12 ps input
+transition, 15 fF on each leg). A to Y and A_N to Y_N differ by 0.02 ps at most. The highest
+rate is the largest input rate at which Y - Y_N still swings 500 mV peak to peak with the
+rated load of section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, Y rising
+     - Delay, Y falling
+     - Transition, rising
+     - Transition, falling
+     - Highest rate at 500 mV
+   * - tt
+     - 5.78 ps
+     - 6.22 ps
+     - 12.33 ps
+     - 7.24 ps
+     - 27.2 GHz
+   * - ss
+     - 6.98 ps
+     - 7.37 ps
+     - 13.69 ps
+     - 8.50 ps
+     - 25.4 GHz
+   * - sf
+     - 6.10 ps
+     - 6.67 ps
+     - 12.52 ps
+     - 7.44 ps
+     - 21.4 GHz
+
+A rising output is slower, because the load resistor charges it, while the tail current
+discharges a falling one. The Verilog model carries the tt delays of A to Y (5.780 and
+6.220 ps) and A_N to Y_N (5.760 and 6.210 ps).
+
+5.3 Pins and power
+------------------
+
+The input capacitance, standing power and largest load below come from ``make lib``. The
+capacitance of A and A_N is the charge of a full 300 mV input edge, which includes the base
+charge of the switching pair. The standing power is the same in either input state within
+0.1 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A
+     - A_N
+     - VB
+     - Standing power
+     - max_capacitance
+   * - tt
+     - 8.13 fF
+     - 8.20 fF
+     - 10.02 fF
+     - 2012.8 uW
+     - 564 fF
+   * - ss
+     - 9.57 fF
+     - 9.65 fF
+     - 10.75 fF
+     - 1902.1 uW
+     - 600 fF
+   * - sf
+     - 9.06 fF
+     - 9.14 fF
+     - 10.70 fF
+     - 1907.1 uW
+     - 490 fF
+
+max_capacitance is the largest load on each leg at which the cell still swings 500 mV at 1 GHz.
+The internal power in Liberty is negative and equal to minus CV2/2 at the full VCC for each
+output edge within 0.05 fJ, so a power tool that books CV2/2 for every output edge gets back the
+flat supply current.
+
+5.4 Safe operating area
+-----------------------
+
+The largest collector-emitter voltage of any npn13G2 is 1.356 V (sf, 125 C, 2.625 V) and the
+largest forward base-collector voltage of a switching device is 0.375 V (ss, 125 C, 2.625 V),
+against limits of 1.5 V and 0.4 V. The least settled swing over the input states is 561 mV (sf,
+125 C, 2.375 V). These come from the soa bench in the spec check of ``signoff run
+signoff/sab.toml`` over the whole box.
+
+6. sab_bias_ref
+===============
+
+One tail unit biased from VB, with IREF of 800 uA and 32 tail units on VB, carries 798.3 to
+811.0 uA over the corners and the box (spec check of ``signoff run signoff/sab.toml``). The
+largest collector-emitter voltage in the cell is 1.351 V (tt, 125 C, 2.625 V), and 1.356 V is
+the largest anywhere while VCC ramps up with IREF from a source on VCC (sf, 125 C, 2.625 V).
+The cell has no logic and is not in the Liberty files of this release.

@@ -120,5 +120,5 @@ sab_bias_ref is not in the Liberty files yet (`signoff/pending`).
 
 The committed views in lib/ are copies made by `make views`, and the `[[rebuilt]]` check of
 `signoff` compares them with a fresh characterisation. The specify delays of each Verilog
-model are the tt table entries at a 12 ps input transition and a 13 fF load, the datasheet
+model are the tt table entries at a 12 ps input transition and a 15 fF load, the datasheet
 point in the Makefile, and `make verilog` writes them.
