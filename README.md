@@ -12,15 +12,15 @@ Checks and assembly use KLayout's Python API.
 ## 1. Set-up
 
 The two commands below run on a fresh machine from the repository root. The first installs what
-the build needs and builds the library, the second runs the tests.
+the build needs and builds the library, the second extracts the cells and runs the tests.
 
 ```
 make setup cells
 make setup test
 ```
 
-The machine must provide Magic, KLayout, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`
-(`/opt/pdk` by default). `make setup` installs the Debian and Python packages and stops with a
+The machine must provide Magic, KLayout, ngspice, the `signoff` command and the IHP SG13G2 kit
+under `$PDK_ROOT` (`/opt/pdk` by default). `make setup` installs the Debian and Python packages and stops with a
 message when one of these tools is missing.
 
 ## 2. Sign-off
