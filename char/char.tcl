@@ -81,11 +81,11 @@ proc ::sab::char::circuit {job {rename {}}} {
     return $text
 }
 
-proc ::sab::char::deck_head {job title} {
+proc ::sab::char::deck_head {job title {rename {}}} {
     set text "* $title\n"
     append text [dict get $job header]
     append text [dict get $job includes]
-    append text [circuit $job]
+    append text [circuit $job $rename]
     return $text
 }
 
@@ -107,8 +107,8 @@ proc ::sab::char::arc_deck {job slew_ns loads_pf} {
     set start 20e-12
 
     set text [deck_head $job "arcs of [dict get $job cell] at [dict get $job corner], slew $slew_ns ns"]
-    append text "va_t $true_leg 0 [ramp $low $high $start $slew $span]\n"
-    append text "va_f $false_leg 0 [ramp $high $low $start $slew $span]\n"
+    append text "va_t $true_leg 0 pwl([ramp $low $high $start $slew $span])\n"
+    append text "va_f $false_leg 0 pwl([ramp $high $low $start $slew $span])\n"
     set outputs {}
     foreach output [dict get $spec outputs] {
         set pin [lindex $output 0]
@@ -137,8 +137,8 @@ proc ::sab::char::arc_deck {job slew_ns loads_pf} {
             foreach pin $outputs {
                 append text "alter cload_$pin = $load\n"
             }
-            append text "alter @va_t\[pwl\] = \[ [pwl_points $true_wave] \]\n"
-            append text "alter @va_f\[pwl\] = \[ [pwl_points $false_wave] \]\n"
+            append text "alter @va_t\[pwl\] = \[ $true_wave \]\n"
+            append text "alter @va_f\[pwl\] = \[ $false_wave \]\n"
             append text "tran 0.1p [format %.6g $stop] 0 [format %.4g $step_limit]\n"
             append text "wrdata trial-$load_index-$edge.txt [join $vectors { }]\n"
             append text "destroy all\n"
@@ -146,11 +146,6 @@ proc ::sab::char::arc_deck {job slew_ns loads_pf} {
     }
     append text "quit\n.endc\n.end\n"
     return $text
-}
-
-proc ::sab::char::pwl_points {wave} {
-    regexp {^pwl\((.*)\)$} $wave -> points
-    return $points
 }
 
 # Capacitance of a bias pin: the pin is stepped up and down by a small
@@ -163,9 +158,8 @@ proc ::sab::char::bias_deck {job pin} {
     lassign [lindex [dict get $spec pairs] 0] true_leg false_leg
     lassign [dict get $job levels $true_leg] low high
 
-    set text "* $pin capacitance of [dict get $job cell] at [dict get $job corner]\n"
-    append text [dict get $job header] [dict get $job includes]
-    append text [circuit $job [list $pin ${pin}_pin]]
+    set text [deck_head $job "$pin capacitance of [dict get $job cell] at [dict get $job corner]" \
+            [list $pin ${pin}_pin]]
     append text "vstep ${pin}_pin $pin pwl(0 0 20p 0 30p $bias_step 1000 $bias_step)\n"
     append text "va_t $true_leg 0 $high\nva_f $false_leg 0 $low\n"
     append text "$options\n.control\nset wr_singlescale\n"
@@ -453,7 +447,7 @@ proc ::sab::char::between_check {job results} {
 # ----------------------------------------------------------------------------
 
 proc ::sab::char::usage {} {
-    return "usage: char.tcl ?-j N? ?--config FILE? ?--corners LIST? ?--out DIR? ?--work DIR? ?--extracted DIR? ?--lef DIR? ?--point SLEW_NS,LOAD_PF?"
+    return "usage: char.tcl ?-j N? ?--config FILE? ?--corners LIST? ?--out DIR? ?--work DIR? ?--extracted DIR? ?--lef DIR? --point SLEW_NS,LOAD_PF"
 }
 
 proc ::sab::char::main {argv} {
@@ -471,7 +465,7 @@ proc ::sab::char::main {argv} {
     set work build/char
     set extracted build/extracted
     set lef_dir build/lef
-    set point {0.012 0.015}
+    set point {}
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
 
     foreach {option value} $argv {
@@ -487,7 +481,8 @@ proc ::sab::char::main {argv} {
             default     { error [usage] }
         }
     }
-    if {[llength $argv] % 2 != 0 || ![string is integer -strict $workers] || $workers < 1} {
+    if {[llength $argv] % 2 != 0 || ![string is integer -strict $workers] || $workers < 1
+            || [llength $point] != 2} {
         error [usage]
     }
     set point_slew [lsearch -exact -real $slews [lindex $point 0]]

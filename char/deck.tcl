@@ -65,9 +65,7 @@ proc ::sab::char::subckt_ports {path cell} {
     if {![file readable $path]} {
         error "extracted netlist $path is missing; run signoff extract"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "extracted netlist"]
     regsub -all {\n\+} $text " " text
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -103,11 +101,11 @@ proc ::sab::char::includes {extracted cell fixture} {
 # Sources
 # ----------------------------------------------------------------------------
 
-# Straight ramp from one level to another, starting at start, with the
-# 20-80 % transition given.  Times are rounded to 0.01 fs.
+# PWL points of a straight ramp from one level to another, starting at
+# start, with the 20-80 % transition given.  Times are rounded to 0.01 fs.
 proc ::sab::char::ramp {from to start transition span} {
     set length [expr {$transition / $span}]
-    format "pwl(0 %.6g %.15g %.6g %.15g %.6g 1000 %.6g)" \
+    format "0 %.6g %.15g %.6g %.15g %.6g 1000 %.6g" \
         $from [expr {round($start * 1e17) / 1e17}] $from \
         [expr {round(($start + $length) * 1e17) / 1e17}] $to $to
 }

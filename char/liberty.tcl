@@ -23,12 +23,7 @@ proc ::sab::char::table_values {table rows columns format indent} {
 
 # Area from the LEF's SIZE line
 proc ::sab::char::lef_area {path} {
-    if {![file readable $path]} {
-        error "LEF $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path LEF]
     if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
         error "$path has no SIZE line"
     }

@@ -5,19 +5,25 @@
 namespace eval ::sab::char {}
 
 # ----------------------------------------------------------------------------
-# Waveform files
+# Files
 # ----------------------------------------------------------------------------
+
+# Whole text of a file, or an error naming what it should have been
+proc ::sab::char::read_text {path what} {
+    if {![file readable $path]} {
+        error "$what $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 # Reads a file of ngspice's wrdata with wr_singlescale set: a time column,
 # then one column a vector, as named.  An empty file, a short or non-numeric
 # line, or time that does not rise stops the characterisation.
 proc ::sab::char::read_waves {path names} {
-    if {![file readable $path]} {
-        error "waveform file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "waveform file"]
 
     if {[regexp -indices {[^-+0-9.eE \t\n]} $text at]} {
         set number [llength [split [string range $text 0 [lindex $at 0]] \n]]

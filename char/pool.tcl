@@ -66,12 +66,9 @@ proc ::sab::char::end_deck {channel folder} {
 
 # The first line of a run log that tells of a failed run, or ""
 proc ::sab::char::log_problem {path} {
-    if {![file readable $path]} {
+    if {[catch {read_text $path log} text]} {
         return "no log"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|could not find} $line]} {
             return [string trim $line]

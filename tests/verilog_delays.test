@@ -269,7 +269,7 @@ test verilog-1.1 {written delays agree with the Liberty entries} -body {
 
 # Row 1, column 2 of the template tables, and row 0, column 0 of the own
 # indexes of the B cell_fall, times 1000 from ns to ps
-test verilog-1.2 {delays by hand, rise first} -body {
+test verilog-1.2 {delays are the case table entries, rise first} -body {
     set model [case_copy verilog_model.v]
     generate --lib $case_lib {*}$point $model
     specify_lines $model
