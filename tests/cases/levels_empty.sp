@@ -1,0 +1,3 @@
+* ============================================================================
+* levels_empty.sp    Comments and nothing else
+* ============================================================================
