@@ -8,10 +8,10 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT KLAYOUT_PATH
 
-CELLS   := sab_bias_ref sab_cml_buf_x1
+CELLS   := sab_bias_ref sab_cml_buf_x1 sab_ef_x2
 CORNERS := tt ss sf
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl
-NPN     := build/npn/npn13G2_nx1.gds
+NPN     := build/npn/npn13G2_nx1.gds build/npn/npn13G2_nx2.gds
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef) build/lef/sab_site.lef
 LIB     := $(CORNERS:%=build/lib/sab_%.lib) build/lib/sab_char.txt
@@ -23,6 +23,11 @@ JOBS    ?= $(shell nproc)
 # rounded up. The Verilog delays are the tt Liberty entries at this point.
 DATASHEET_SLEW_NS := 0.012
 DATASHEET_LOAD_PF := 0.015
+
+# Datasheet load of an L2 output (sab_ef_x2): the rated external load of
+# 50 fF on each leg
+DATASHEET_L2_LOAD_PF := 0.05
+L2_CELLS := sab_ef_x2
 
 .PHONY: all setup cells lef extract lib views verilog check test signoff clean
 .SECONDARY:
@@ -41,8 +46,8 @@ cells: $(GDS) $(LEF)
 
 lef: $(LEF)
 
-$(NPN): src/npn_pcell.py
-	klayout -zz -r src/npn_pcell.py -rd nx=1 -rd out=build/npn
+$(NPN) &: src/npn_pcell.py
+	klayout -zz -r src/npn_pcell.py -rd nx=1,2 -rd out=build/npn
 
 build/magic/%.gds build/magic/%.lef: cells/$$*/$$*.tcl $(SOURCES) $(NPN)
 	@mkdir -p build/magic
@@ -77,7 +82,8 @@ lib: $(LIB)
 
 $(LIB) &: $(NETLIST) $(LEF) $(wildcard char/*.tcl char/*.py) signoff/sab.toml signoff/sab.limits.toml
 	tclsh char/char.tcl -j $(JOBS) --out build/lib --work build/char \
-	    --point $(DATASHEET_SLEW_NS),$(DATASHEET_LOAD_PF)
+	    --point $(DATASHEET_SLEW_NS),$(DATASHEET_LOAD_PF) \
+	    --point-l2 $(DATASHEET_L2_LOAD_PF)
 
 # ----------------------------------------------------------------------------
 # Committed views
@@ -93,7 +99,10 @@ views: $(LEF) $(LIB)
 verilog:
 	tclsh char/verilog_delays.tcl --lib lib/sab_tt.lib \
 	    --slew $(DATASHEET_SLEW_NS) --load $(DATASHEET_LOAD_PF) \
-	    $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	    $(foreach cell,$(filter-out $(L2_CELLS),$(CELLS)),cells/$(cell)/$(cell).v)
+	tclsh char/verilog_delays.tcl --lib lib/sab_tt.lib \
+	    --slew $(DATASHEET_SLEW_NS) --load $(DATASHEET_L2_LOAD_PF) \
+	    $(foreach cell,$(L2_CELLS),cells/$(cell)/$(cell).v)
 
 # ----------------------------------------------------------------------------
 # Own checks and tests

@@ -9,8 +9,8 @@ foreach part {measure deck pool search cells liberty} {
 
 namespace eval ::sab::char {
     # Index points, ns and pF
-    variable slews {0.004 0.012 0.03 0.06 0.12 0.25 0.5}
-    variable loads {0.002 0.005 0.015 0.03 0.06 0.12 0.25 0.5 1.0}
+    variable slews {0.004 0.008 0.012 0.018 0.027 0.04 0.06 0.09 0.13 0.19 0.28 0.4 0.5}
+    variable loads {0.002 0.005 0.01 0.015 0.025 0.035 0.05 0.07 0.1 0.14 0.2 0.28 0.4 0.56 0.75 1.0}
 
     # Thresholds, shares of a swing
     variable thresholds {0.2 0.5 0.8}
@@ -150,25 +150,45 @@ proc ::sab::char::arc_deck {job slew_ns loads_pf} {
 
 # Capacitance of a bias pin: the pin is stepped up and down by a small
 # voltage in series with what feeds it, and the charge that the step source
-# delivers is taken over the pin's own change
+# delivers beyond the pin's resistive current is taken over its own change
 proc ::sab::char::bias_deck {job pin} {
     variable bias_step
     variable options
     set spec [dict get $job spec]
-    lassign [lindex [dict get $spec pairs] 0] true_leg false_leg
-    lassign [dict get $job levels $true_leg] low high
 
     set text [deck_head $job "$pin capacitance of [dict get $job cell] at [dict get $job corner]" \
             [list $pin ${pin}_pin]]
     append text "vstep ${pin}_pin $pin pwl(0 0 20p 0 30p $bias_step 1000 $bias_step)\n"
-    append text "va_t $true_leg 0 $high\nva_f $false_leg 0 $low\n"
+    foreach pair [dict get $spec pairs] {
+        lassign $pair true_leg false_leg
+        lassign [dict get $job levels $true_leg] low high
+        append text "va_$true_leg $true_leg 0 $high\nva_$false_leg $false_leg 0 $low\n"
+    }
     append text "$options\n.control\nset wr_singlescale\n"
     foreach {name step} [list up $bias_step down -$bias_step] {
         append text "alter @vstep\[pwl\] = \[ 0 0 20p 0 30p $step 1000 $step \]\n"
         append text "tran 0.1p 2n 0 0.5p\n"
-        append text "wrdata bias-$name.txt v(${pin}_pin) i(vstep)\n"
+        append text "wrdata bias-$name.txt v(${pin}_pin) i(vstep) i(vvcc)\n"
         append text "destroy all\n"
     }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Standing power from the operating point, and the capacitance of a pin
+# from its admittance to a unit AC source in series with its feed
+proc ::sab::char::admittance_deck {job pin hz} {
+    variable options
+    set vdd [dict get $job vdd]
+    set text [deck_head $job "$pin admittance of [dict get $job cell] at [dict get $job corner]" \
+            [list $pin ${pin}_pin]]
+    append text "vac ${pin}_pin $pin dc 0 ac 1\n"
+    append text "$options\n.control\nop\n"
+    append text "let standing_w = -$vdd * i(vvcc)\n"
+    append text "print standing_w > figures.txt\n"
+    append text "ac lin 1 $hz $hz\n"
+    append text "let capacitance_f = imag(-i(vac)) / (2 * pi * $hz)\n"
+    append text "print capacitance_f >> figures.txt\n"
     append text "quit\n.endc\n.end\n"
     return $text
 }
@@ -232,7 +252,8 @@ proc ::sab::char::swings_at_loads {job loads_farad} {
 }
 
 # Figures for a list of rates, each output loaded by one input leg of
-# the same cell plus the wire of the datasheet load
+# the same cell plus the wire of the datasheet load, or by the cell's rated
+# load capacitor
 proc ::sab::char::swings_at_rates {job wire_farad rates} {
     variable search_count
     set cycles 8
@@ -257,10 +278,17 @@ proc ::sab::char::swings_at_rates {job wire_farad rates} {
                 lappend load_nodes $port
             }
         }
-        set text "xload [join $load_nodes { }] $cell\n"
-        foreach pin $outputs {
-            append text "cwire_$pin $pin 0 $wire_farad\n"
-            append text "cnext_$pin load_$pin 0 $wire_farad\n"
+        if {[dict exists $spec rate_load_ff]} {
+            set text ""
+            foreach pin $outputs {
+                append text "crated_$pin $pin 0 [dict get $spec rate_load_ff]f\n"
+            }
+        } else {
+            set text "xload [join $load_nodes { }] $cell\n"
+            foreach pin $outputs {
+                append text "cwire_$pin $pin 0 $wire_farad\n"
+                append text "cnext_$pin load_$pin 0 $wire_farad\n"
+            }
         }
         set folder [file join [dict get $job work] rate-[incr search_count]]
         lappend folders [write_deck $folder [swing_deck $job $rate $text $cycles] [dict get $job init]]
@@ -374,16 +402,16 @@ proc ::sab::char::arc_results {job} {
 proc ::sab::char::bias_capacitance {folder pin} {
     set values {}
     foreach name {up down} {
-        set waves [read_waves [file join $folder bias-$name.txt] [list volts current]]
-        set volts [dict get $waves volts]
-        set change [expr {[lindex $volts end] - [lindex $volts 0]}]
-        if {abs($change) < 1e-4} {
-            error "$pin moved [format %.3g $change] V under its step"
+        set waves [read_waves [file join $folder bias-$name.txt] [list volts current vcc_current]]
+        if {[catch {step_capacitance [dict get $waves time] [dict get $waves volts] \
+                [dict get $waves current]} value]} {
+            error "$pin: $value"
         }
-        lappend values [expr {abs([charge [dict get $waves time] [dict get $waves current]] / $change)}]
+        lappend values $value
     }
     expr {([lindex $values 0] + [lindex $values 1]) / 2.0}
 }
+
 
 proc ::sab::char::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
@@ -447,7 +475,7 @@ proc ::sab::char::between_check {job results} {
 # ----------------------------------------------------------------------------
 
 proc ::sab::char::usage {} {
-    return "usage: char.tcl ?-j N? ?--config FILE? ?--corners LIST? ?--out DIR? ?--work DIR? ?--extracted DIR? ?--lef DIR? --point SLEW_NS,LOAD_PF"
+    return "usage: char.tcl ?-j N? ?--config FILE? ?--corners LIST? ?--out DIR? ?--work DIR? ?--extracted DIR? ?--lef DIR? --point SLEW_NS,LOAD_PF ?--point-l2 LOAD_PF?"
 }
 
 proc ::sab::char::main {argv} {
@@ -466,6 +494,7 @@ proc ::sab::char::main {argv} {
     set extracted build/extracted
     set lef_dir build/lef
     set point {}
+    set point_l2 {}
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
 
     foreach {option value} $argv {
@@ -478,6 +507,7 @@ proc ::sab::char::main {argv} {
             --extracted { set extracted $value }
             --lef       { set lef_dir $value }
             --point     { set point [split $value ,] }
+            --point-l2  { set point_l2 $value }
             default     { error [usage] }
         }
     }
@@ -525,13 +555,23 @@ proc ::sab::char::main {argv} {
                 dict set levels $pin [pin_levels $cell_settings $pin $vdd]
             }
             set fixture [expr {[dict exists $cell_settings fixture] ? [dict get $cell_settings fixture] : ""}]
+            if {[dict exists $spec fixture]} {
+                set fixture [dict get $spec fixture]
+            }
+            set cell_load $point_load
+            if {[dict exists $spec level] && [dict get $spec level] eq "L2"} {
+                set cell_load [lsearch -exact -real $loads $point_l2]
+                if {$point_l2 eq "" || $cell_load < 0} {
+                    error "$cell has an L2 output and needs --point-l2 on the index grid"
+                }
+            }
             set job [dict create \
                 cell $cell corner $corner vdd $vdd spec $spec levels $levels \
                 ports [subckt_ports [file join $extracted $cell.spice] $cell] \
                 fixture $fixture \
                 header [header $pdk_root $corner $corner_settings] \
                 includes [includes $extracted $cell $fixture] \
-                init $init point_slew $point_slew point_load $point_load \
+                init $init point_slew $point_slew point_load $cell_load \
                 work [file join $work $corner $cell] \
                 lef [file join $lef_dir $cell.lef] \
                 temp [dict get $corner_settings temp] \
@@ -545,6 +585,13 @@ proc ::sab::char::main {argv} {
     # Index grid and bias pins, every corner at once
     set folders {}
     foreach job $jobs {
+        if {[dict get $job spec kind] eq "bias"} {
+            foreach pin [dict get $job spec bias] {
+                lappend folders [write_deck [file join [dict get $job work] admittance-$pin] \
+                        [admittance_deck $job $pin [dict get $job spec capacitance_hz]] $init]
+            }
+            continue
+        }
         foreach slew_index [lsearch -all $slews *] {
             lappend folders [write_deck [file join [dict get $job work] arcs-$slew_index] \
                     [arc_deck $job [lindex $slews $slew_index] $loads] $init]
@@ -564,6 +611,10 @@ proc ::sab::char::main {argv} {
 
     # Searches, one corner after the other, each spread over the workers
     foreach job $jobs {
+        if {[dict get $job spec kind] eq "bias"} {
+            dict set finished [dict get $job corner] [dict get $job cell] $job
+            continue
+        }
         set started [clock milliseconds]
         lassign [largest_meeting [list ::sab::char::swings_at_loads $job] \
                 $swing_floor 1e-15 [expr {[lindex $loads end] * 1e-12}] $search_rounds $search_points] \
@@ -586,12 +637,23 @@ proc ::sab::char::main {argv} {
         set entries {}
         foreach cell [dict keys [dict get $finished $corner]] {
             set job [dict get $finished $corner $cell]
-            set results [arc_results $job]
-            foreach pin [dict get $job spec bias] {
-                dict set results capacitance $pin \
-                        [bias_capacitance [file join [dict get $job work] bias-$pin] $pin]
+            if {[dict get $job spec kind] eq "bias"} {
+                set results [dict create]
+                foreach pin [dict get $job spec bias] {
+                    set figures [printed_figures \
+                            [file join [dict get $job work] admittance-$pin figures.txt] \
+                            {standing_w capacitance_f}]
+                    dict set results leakage [dict get $figures standing_w]
+                    dict set results capacitance $pin [dict get $figures capacitance_f]
+                }
+            } else {
+                set results [arc_results $job]
+                foreach pin [dict get $job spec bias] {
+                    dict set results capacitance $pin \
+                            [bias_capacitance [file join [dict get $job work] bias-$pin] $pin]
+                }
+                dict set job between [between_check $job $results]
             }
-            dict set job between [between_check $job $results]
             lappend entries [list $job $results]
         }
         set path [file join $out sab_$corner.lib]
@@ -614,6 +676,13 @@ proc ::sab::char::write_figures {path reported} {
         foreach entry $entries {
             lassign $entry job results
             set prefix "$corner.[dict get $job cell]"
+            if {[dict get $job spec kind] eq "bias"} {
+                foreach pin [dict get $job spec bias] {
+                    puts $channel "$prefix.${pin}_capacitance_ff = [format %.2f [expr {[dict get $results capacitance $pin] * 1e15}]]"
+                }
+                puts $channel "$prefix.leakage_uw = [format %.1f [expr {[dict get $results leakage] * 1e6}]]"
+                continue
+            }
             set row [dict get $job point_slew]
             set column [dict get $job point_load]
             puts $channel "$prefix.point_slew_ps = [format %g [expr {[lindex $slews $row] * 1e3}]]"

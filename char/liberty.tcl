@@ -100,13 +100,42 @@ proc ::sab::char::write_library {path corner settings entries} {
 
     foreach entry $entries {
         lassign $entry job results
-        append text [cell_text $job $results $template $rows $columns]
+        if {[dict get $job spec kind] eq "bias"} {
+            append text [bias_cell_text $job $results]
+        } else {
+            append text [cell_text $job $results $template $rows $columns]
+        }
     }
     append text "}\n"
 
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# A cell with no logic: its analog pins with no arc, and its standing power
+# with the reference current fed
+proc ::sab::char::bias_cell_text {job results} {
+    set spec [dict get $job spec]
+    set text "\n  cell ([dict get $job cell]) {\n"
+    append text "    area : [lef_area [dict get $job lef]];\n"
+    append text "    dont_use : true;\n"
+    append text "    pg_pin (VCC) {\n      pg_type : primary_power;\n      voltage_name : VCC;\n    }\n"
+    append text "    pg_pin (VEE) {\n      pg_type : primary_ground;\n      voltage_name : VEE;\n    }\n"
+    append text "    leakage_power () {\n"
+    append text "      value : [format %.4f [expr {[dict get $results leakage] * 1e6}]];\n"
+    append text "      related_pg_pin : VCC;\n    }\n"
+    foreach pin [dict get $spec bias] {
+        append text "    pin ($pin) {\n      direction : input;\n"
+        append text "      capacitance : [format %.6f [expr {[dict get $results capacitance $pin] * 1e12}]];\n"
+        append text "      related_power_pin : VCC;\n      related_ground_pin : VEE;\n    }\n"
+    }
+    foreach pin [dict get $spec analog] {
+        append text "    pin ($pin) {\n      direction : output;\n"
+        append text "      related_power_pin : VCC;\n      related_ground_pin : VEE;\n    }\n"
+    }
+    append text "  }\n"
+    return $text
 }
 
 proc ::sab::char::cell_text {job results template rows columns} {

@@ -156,6 +156,53 @@ proc ::sab::char::charge {times currents} {
     return $total
 }
 
+# Figures that ngspice printed as "name = value", each exactly once
+proc ::sab::char::printed_figures {path names} {
+    set text [read_text $path "ngspice figures"]
+    set figures [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {
+            error "$path holds no single $name"
+        }
+        set value [lindex $found 1]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "$path gives $name as '$value', which is no number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Capacitance of a pin under a small voltage step: the charge that its
+# source delivers beyond the resistive current, over the pin's change.  The
+# resistive part follows the pin's voltage with the conductance that the
+# settled ends give, because a biased pin such as IREF draws more current
+# after the step and charge less the end current alone would count it.
+proc ::sab::char::step_capacitance {times volts currents} {
+    set change [expr {[lindex $volts end] - [lindex $volts 0]}]
+    if {abs($change) < 1e-4} {
+        error "the pin moved [format %.3g $change] V under its step"
+    }
+    set v0 [lindex $volts 0]
+    set i0 [lindex $currents 0]
+    set conductance [expr {([lindex $currents end] - $i0) / $change}]
+    set beyond {}
+    foreach volt $volts current $currents {
+        lappend beyond [expr {$current - $i0 - $conductance * ($volt - $v0)}]
+    }
+    set standing [lindex $beyond end]
+    set total 0.0
+    set t0 [lindex $times 0]
+    set b0 [lindex $beyond 0]
+    foreach t1 [lrange $times 1 end] b1 [lrange $beyond 1 end] {
+        set total [expr {$total + 0.5 * ($b0 + $b1) * ($t1 - $t0)}]
+        set t0 $t1
+        set b0 $b1
+    }
+    expr {abs($total / $change)}
+}
+
 # Energy of one input change beyond the standing power: the charge that VCC
 # delivered times VCC, less the full-rail CV2/2 of every switching output's
 # load, which a library's switching power already counts.

@@ -1,6 +1,6 @@
-==========================
+============================
 sable-pair CML cells, SG13G2
-==========================
+============================
 
 1. Description
 ==============
@@ -31,6 +31,16 @@ The cells drawn in this release are listed below.
      - A A_N Y Y_N VB VCC VEE
      - 57 sites, 27.36 x 26.46 um
      - 723.95 um2
+   * - sab_ef_x2
+     - Y = A, Y_N = A_N at level L2, for loads outside the library
+     - A A_N Y Y_N VB VCC VEE
+     - 80 sites, 38.40 x 26.46 um
+     - 1016.06 um2
+
+The outputs of sab_ef_x2 sit one VBE below its inputs, at level L2, and must never drive a
+library input, because a second level shift saturates the lower tail of the cell behind it.
+The library's own level check (``check/levels.tcl``) finds such a connection in a structural
+netlist.
 
 2. Operating conditions
 =======================
@@ -86,12 +96,15 @@ load is never used.
        period, whichever is shorter
    * - Rate
      - 1 GHz
-   * - Load of each output leg
+   * - Load of each L1 output leg
      - the input of one sab_cml_buf_x1 plus 5 fF of wire
+   * - Load of each L2 output leg (sab_ef_x2)
+     - 50 fF to VEE, the rated external load
    * - Delay and transition
      - input 50 % between its levels to output 50 % of its own swing, transition from 20 to 80 %
    * - Datasheet point of Liberty and Verilog
-     - 12 ps input transition (20 to 80 % of a 20 ps linear edge) and 15 fF on each leg
+     - 12 ps input transition (20 to 80 % of a 20 ps linear edge) and 15 fF on each L1 leg or
+       50 fF on each L2 leg
 
 The 15 fF of the datasheet point covers one sab_cml_buf_x1 input plus 5 fF at every corner, the
 heaviest being 14.65 fF at ss.
@@ -122,6 +135,13 @@ highest rate from the search of ``make lib`` at the rated load.
      - 21.4 GHz (sf)
      - 5.46 % and 44.0 uA (tt)
      - 723.95 um2
+   * - sab_ef_x2
+     - 599.9 mV (ss)
+     - 1597.7 to 1604.9 uA, both sinks
+     - 5.92 ps (ss, fall, 50 fF)
+     - 23.9 GHz (ss, sf, 50 fF)
+     - 1.64 % and 26.3 uA (sf)
+     - 1016.06 um2
    * - sab_bias_ref
      - no logic
      - 798.3 to 811.0 uA in one tail unit over the box
@@ -227,19 +247,19 @@ charge of the switching pair. The standing power is the same in either input sta
    * - tt
      - 8.13 fF
      - 8.20 fF
-     - 10.02 fF
+     - 10.16 fF
      - 2012.8 uW
      - 564 fF
    * - ss
      - 9.57 fF
      - 9.65 fF
-     - 10.75 fF
+     - 11.14 fF
      - 1902.1 uW
      - 600 fF
    * - sf
      - 9.06 fF
      - 9.14 fF
-     - 10.70 fF
+     - 11.15 fF
      - 1907.1 uW
      - 490 fF
 
@@ -257,11 +277,175 @@ against limits of 1.5 V and 0.4 V. The least settled swing over the input states
 125 C, 2.375 V). These come from the soa bench in the spec check of ``signoff run
 signoff/sab.toml`` over the whole box.
 
-6. sab_bias_ref
+6. sab_ef_x2
+============
+
+6.1 Switching
+-------------
+
+Each output is an npn13G2 follower (Nx = 2) over a sink of one 0.8 mA tail unit. 0.8 mA slews
+the rated 50 fF over 300 mV faster than a 20 ps L1 edge, so the falling follower never cuts off
+and the two followers' collector currents stay complementary. The followers draw through a
+branch of their own, two 300 ohm rppd in parallel from VCC and a 30 by 22.68 um cmim over the
+cell. The figures below come from the spec check of ``signoff run signoff/sab.toml`` on the
+extracted netlist, with the rated load of section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential swing
+     - Current from VCC
+     - Supply current, share
+     - Supply current, uA
+   * - tt
+     - 599.9 mV
+     - 1604.9 uA
+     - 1.37 %
+     - 21.9 uA
+   * - ss
+     - 599.9 mV
+     - 1597.7 uA
+     - 1.29 %
+     - 20.6 uA
+   * - sf
+     - 599.9 mV
+     - 1601.4 uA
+     - 1.64 %
+     - 26.3 uA
+
+Both the 10 % row and the 3 % stretch goal are met at every corner.
+
+6.2 Levels
+----------
+
+The L2 levels below are the settled outputs with the inputs at VCC and VCC - 0.30 V, from the
+soa bench on the extracted netlist (``signoff sim signoff/sab.toml soa_sab_ef_x2``). The L2
+window asks for a 1 no lower than VCC - 0.85 V and a 0 no higher than VCC - 1.05 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1, below VCC
+     - 0, below VCC
+   * - tt, 25 C
+     - 838.6 to 838.8 mV
+     - 1136.9 to 1137.2 mV
+   * - ss, 125 C
+     - 763.0 to 763.3 mV
+     - 1061.3 to 1061.6 mV
+
+Each end keeps 11 mV of the window: the 1 at tt and the 0 at ss.
+
+6.3 Timing
+----------
+
+The figures below are the Liberty entries of ``make lib`` at the datasheet point (12 ps input
+transition, 50 fF on each leg). A_N to Y_N differs from A to Y by 0.02 ps at most. The highest
+rate is the largest input rate at which Y - Y_N still swings 500 mV with 50 fF on each leg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, Y rising
+     - Delay, Y falling
+     - Transition, rising
+     - Transition, falling
+     - Highest rate at 500 mV
+   * - tt
+     - 2.42 ps
+     - 4.94 ps
+     - 12.09 ps
+     - 14.65 ps
+     - 25.7 GHz
+   * - ss
+     - 3.13 ps
+     - 5.92 ps
+     - 12.23 ps
+     - 15.60 ps
+     - 23.9 GHz
+   * - sf
+     - 3.13 ps
+     - 5.92 ps
+     - 12.21 ps
+     - 15.58 ps
+     - 23.9 GHz
+
+A rising output follows its input through the follower, while a falling one is discharged by
+the sink, so the fall is slower. The Verilog model carries the tt delays of 2.420 and 4.940 ps.
+
+6.4 Pins and power
+------------------
+
+The input capacitance, standing power and largest load below come from ``make lib``. The
+characterisation searches loads up to the 1 pF end of its tables, and sab_ef_x2 still swings
+500 mV at 1 GHz there, so max_capacitance is that bound at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A
+     - A_N
+     - VB
+     - Standing power
+     - max_capacitance
+   * - tt
+     - 4.73 fF
+     - 4.73 fF
+     - 19.22 fF
+     - 4012.4 uW
+     - 1000 fF
+   * - ss
+     - 5.44 fF
+     - 5.44 fF
+     - 21.13 fF
+     - 3794.8 uW
+     - 1000 fF
+   * - sf
+     - 5.36 fF
+     - 5.35 fF
+     - 21.01 fF
+     - 3803.5 uW
+     - 1000 fF
+
+6.5 Safe operating area
+-----------------------
+
+The largest collector-emitter voltage of any npn13G2 is 1.397 V (sf, 125 C, 2.625 V), on a
+follower, and the largest forward base-collector voltage of a follower is 0.259 V (ss, -40 C,
+2.625 V), against limits of 1.5 V and 0.4 V. The least settled swing over the input states is
+596.4 mV (tt, 125 C, 2.625 V). These come from the soa bench in the spec check of ``signoff run
+signoff/sab.toml`` over the whole box.
+
+7. sab_bias_ref
 ===============
 
 One tail unit biased from VB, with IREF of 800 uA and 32 tail units on VB, carries 798.3 to
 811.0 uA over the corners and the box (spec check of ``signoff run signoff/sab.toml``). The
 largest collector-emitter voltage in the cell is 1.351 V (tt, 125 C, 2.625 V), and 1.356 V is
 the largest anywhere while VCC ramps up with IREF from a source on VCC (sf, 125 C, 2.625 V).
-The cell has no logic and is not in the Liberty files of this release.
+The cell has no logic. It is in the Liberty files as a ``dont_use`` cell with no arc, IREF an
+input and VB an output. With IREF fed 800 uA and VB open, ``make lib`` gives the values below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IREF
+     - Standing power
+   * - tt
+     - 3.58 fF
+     - 1033.5 uW
+   * - ss
+     - 2.77 fF
+     - 839.1 uW
+   * - sf
+     - 2.28 fF
+     - 989.1 uW
+
+IREF is a biased diode node inside the reference's feedback loop, and its admittance falls
+with frequency (18.6 fF at 100 MHz and 3.6 fF at 1 GHz at tt, in an AC sweep that is not kept).
+The capacitance above is that of its admittance at the rated 1 GHz.

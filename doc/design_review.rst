@@ -9,7 +9,7 @@ The plan of the library was examined for faults in ordinary operation, at its li
 changes, and in its budgets. Each finding below is listed with its failing case, its severity,
 the fix taken into the design, and the test or run that covers it. Where the part is not built
 yet, the table names the test that will cover it and the row of ``signoff/pending`` that holds
-it. Figures marked schematic come from ngspice runs of the two cells' schematics with the kit's
+it. Figures marked schematic come from ngspice runs of the cells' schematics with the kit's
 models, made while sizing them; those decks are not kept in the repository. All other figures
 come from the ``spec`` check of ``signoff run signoff/sab.toml`` on the extracted netlists.
 
@@ -36,8 +36,9 @@ The twelve findings of the first review are dispositioned in the table below.
        sab_cml_buf_x1) and in the helper (2.70 um). The base-collector limit applies to switching
        and follower devices only.
      - ``spec`` rows buf_x1_vce and bias_ref_vce over the box: 1.362 V and 1.382 V at most on
-       the extracted netlists. Two-level tails: pending with sab_cml_latch_x1
-       (``sab:spec:latch_x1_*``).
+       the extracted netlists. The follower sinks of sab_ef_x2 carry the same 1.18 um rppd:
+       row ef_x2_vce 1.397 V at most (sf, 125 C, 2.625 V). Two-level tails: pending with
+       sab_cml_latch_x1 (``sab:spec:latch_x1_*``).
    * - 2
      - The AND's bypass device sits at two VBE (1.73 V at 25 C). The reference device of a
        beta-helper bias sits near two VBE (1.62 V at -40 C).
@@ -77,7 +78,12 @@ The twelve findings of the first review are dispositioned in the table below.
      - sab_ef_x2 driving a library input saturates that input's lower tail.
      - moderate
      - The follower output is level L2 and drives only loads outside the library.
-     - Own level check, not written yet (``plan:check:levels``).
+     - Own level check ``check/levels.tcl`` with the suite levels.test: sab_ef_x2 into an
+       sab_cml_buf_x1 input fails in SPICE and Verilog, through an ``assign``, through an own
+       subcircuit's port, on the Y_N leg and into VB. A follower reaching an input through a
+       series rppd passes, and is a listed miss (levels-series-resistor). The case with
+       sab_cml_div2_x1 CK waits for the divider's port model, and the demonstrator's and the
+       block's netlists for those parts (``plan:demo:sab_demo``, ``plan:block:sab_block``).
    * - 8
      - A VCC rail across the whole width over a contacted ptap1 side segment shorts VCC to VEE.
      - moderate
@@ -102,7 +108,9 @@ The twelve findings of the first review are dispositioned in the table below.
      - A 250 mV wide L2 window cannot hold at both tt and ss.
      - moderate
      - L2 window vdd - 1.05 to vdd - 0.85.
-     - ``logic`` on sab_ef_x2, not drawn yet (``sab:logic:sab_e*``).
+     - ``logic`` on sab_ef_x2 at tt, ss and sf with the L2 window. The soa bench puts the
+       highest 1 at vdd - 0.839 at tt, 25 C, and the lowest 0 at vdd - 1.061 at ss, 125 C,
+       11 mV inside the window at each end (``signoff sim`` on the extracted netlist).
    * - 12
      - The Liberty energy of a constant-current cell is a residual against about 1 pJ of static
        energy.
@@ -127,10 +135,12 @@ served, in the sizing runs of the first two cells, and case 3 again on the extra
      - Result and coverage
    * - 1
      - sab_ef_x2 passes the supply-flatness row unloaded and spikes under a real load.
-     - not built yet
+     - fixed
      - Every bench states its load, input edge and rate in its comments. The buffer's bench
        drives a 1 GHz square wave with 20 ps edges into one sab_cml_buf_x1 input and 5 fF per
-       leg. The follower's rated load waits for the cell (``review:case1_ef_load``).
+       leg, and the follower's bench the same drive into its rated 50 fF per leg. Row
+       ef_x2_idd_pp gives 1.37, 1.29 and 1.64 % (21.9, 20.6 and 26.3 uA) at tt, ss and sf on
+       the extracted netlist.
    * - 2
      - The beta helper exceeds 1.5 V when VB feeds few tails.
      - fixed
@@ -186,14 +196,20 @@ unless a test is named.
      - serious
      - The load branch carries the tail current only. The filter procedure takes the branch
        current, so a follower branch gets its own rsil and cmim.
-     - The schematic of sab_cml_buf_x1 has the load branch alone. Followers come with
-       sab_ef_x2 and the latch (``sab:spec:ef_x2_*``, ``sab:spec:latch_x1_*``).
+     - The schematic of sab_cml_buf_x1 has the load branch alone. In sab_ef_x2 the followers
+       draw from VCCF through two 300 ohm rppd and the cell's cmim. Row ef_x2_vbc gives
+       0.259 V at most over the box (ss, -40 C, 2.625 V). The latch's follower branch comes
+       with the latch (``sab:spec:latch_x1_*``).
    * - 15
      - sab_ef_x2 at its rated 50 fF per leg draws 84 % peak to peak bare and 27 % behind a
        load-branch sized filter.
      - serious
-     - A larger follower-branch resistor or more sink current.
-     - Not built yet (``sab:spec:ef_x2_*``, ``review:case1_ef_load``).
+     - Both. Each sink carries 0.8 mA, one tail unit, which slews 50 fF over 300 mV faster
+       than a 20 ps edge, so the falling follower never cuts off. The follower branch has
+       150 ohm (two 300 ohm rppd in parallel, 0.24 V at typ) and a 30 by 22.68 um cmim.
+     - Row ef_x2_idd_pp on the extracted netlist at the rated load: 1.37 % (tt), 1.29 % (ss)
+       and 1.64 % (sf), which also meets the 3 % stretch row. With the filter shrunk to
+       100 ohm and a 3 by 3 um cmim, the schematic gives 26.6 % at tt.
    * - 16
      - The reference reaches 1.65 V collector-emitter while VCC ramps with IREF from a source
        on VCC.
@@ -210,9 +226,10 @@ unless a test is named.
      - A 1.0 pF MIM does not fit a 27 um cell with the Metal5 rules.
      - minor
      - The MIM fills what the edge spaces of the template leave: 25.56 by 22.68 um in the
-       27.36 um cell, 873 fF typical and 786 fF at 0.9 of typical.
-     - ``drc`` of sab_cml_buf_x1 and the ``abutment`` rows (side by side in every flip and
-       between rows).
+       27.36 um cell, 873 fF typical and 786 fF at 0.9 of typical. Magic's generator draws
+       30 um at most, so the 38.40 um sab_ef_x2 holds a 30 by 22.68 um MIM, centred.
+     - ``drc`` of sab_cml_buf_x1 and sab_ef_x2 and the ``abutment`` rows (side by side in
+       every flip and between rows).
    * - 18
      - A 20 ps edge is longer than the half period above 25 GHz.
      - minor
@@ -290,6 +307,40 @@ at tt, with a trial Liberty file, unless another run is named.
        outputs. It is negative, and a power tool that adds CV2/2 at the full supply for each
        output edge then gets back the cell's flat current.
      - ``arcs`` energy of Y and Y_N at tt, ss and sf.
+
+The characterisation of sab_bias_ref and sab_ef_x2 raised the two findings below. The figures
+come from ``make lib`` and the test suite char_sim at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - The capacitance of a bias pin was the charge through a 10 mV step less the end
+       current, over the pin's change. VB draws almost no more current after the step, but
+       IREF is a diode node of 3 mS, so the current of its conductance before the step was
+       counted as charge and IREF read 82.5 fF at tt.
+     - moderate
+     - The step measure takes off the current that the pin's conductance carries along its
+       voltage, which moves VB of sab_cml_buf_x1 from 10.02 to 10.16 fF at tt. IREF then gave
+       a charge of the wrong sign (-7.2 fF), because IREF sits in the reference's feedback
+       loop and its admittance falls with frequency (18.6 fF at 100 MHz, 3.6 fF at 1 GHz in an
+       AC sweep). IREF is stated from its admittance at the rated 1 GHz.
+     - Tests char_sim-7.1 against a current-driven admittance at 1 GHz, char_sim-7.2 against
+       a 1 mV sine at 1 GHz in the time domain (9 % lower), and measure-7.8 to measure-7.13 on
+       synthetic steps with and without 3 mS.
+   * - 23
+     - With 7 input transitions and 9 loads, the falling edge of sab_ef_x2 lay up to 1.64
+       times the allowance of 5 % or 2 ps off the tables' interpolation between points, along
+       the line where the edge turns from following the input to slewing the load.
+     - moderate
+     - 13 transitions and 16 loads, about 1.5 apart, for every cell.
+     - The characteriser's own check at every midpoint: 0.66 of the allowance at most (tt).
 
 6. Not examined
 ===============

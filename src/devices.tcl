@@ -7,7 +7,7 @@ namespace eval ::sab::devices {
     variable generated_cells [dict create]
 
     # npn13G2, Nx = 1, from the kit's PCell: terminals about the emitter
-    # centre, in um (Nx = 1 only)
+    # centre, in um
     variable npn_shape {
         collector {-0.925  1.010 0.925  1.250}
         base      {-0.975 -1.260 0.975 -1.020}
@@ -16,6 +16,21 @@ namespace eval ::sab::devices {
         psd       {-3.350 -3.330 3.350  3.780}
         core      {-2.650 -2.630 2.650  3.080}
     }
+
+    # Nx = 2 about the midpoint of its two emitters, which lies 0.925 um
+    # right of the PCell's origin on the first emitter
+    variable npn_shape_nx2 {
+        collector {-1.850  1.020 1.850  1.460}
+        base      {-1.900 -1.260 1.900 -1.020}
+        emitter   {-1.850 -0.785 1.850  0.770}
+        activ     {-4.075 -3.130 4.075  3.580}
+        psd       {-4.275 -3.330 4.275  3.780}
+        core      {-3.575 -2.630 3.575  3.080}
+    }
+    variable npn_origin_nx2 -0.925
+
+    # Magic cell name of each Nx, as src/npn_pcell.py writes it
+    variable npn_cells {1 npn13G2 2 npn13G2_nx2}
 }
 
 # ----------------------------------------------------------------------------
@@ -44,13 +59,22 @@ proc ::sab::devices::center {rect} {
 
 # Footprints are in placex sites across and mfg steps up, for
 # ::sab::grid::relplace.  An npn13G2 (Nx = 1) takes a column of 15 sites
-# and the height of its pSD; an rppd takes 3 sites and the height of its
-# pSD, rounded up to an even number of steps so that its centre stays on
-# the manufacturing grid.
-proc ::sab::devices::npn_footprint {} {
+# and the height of its pSD, and one with Nx = 2 a column of 19 sites; an
+# rppd takes 3 sites and the height of its pSD, rounded up to an even number of
+# steps so that its centre stays on the manufacturing grid.
+proc ::sab::devices::npn_footprint {{nx 1}} {
     variable npn_shape
+    set sites [dict get {1 15 2 19} [npn_cell_check $nx]]
     lassign [dict get $npn_shape psd] - y1 - y2
-    return [list 15 [::sab::grid::index mfg [expr {$y2 - $y1}]]]
+    return [list $sites [::sab::grid::index mfg [expr {$y2 - $y1}]]]
+}
+
+proc ::sab::devices::npn_cell_check {nx} {
+    variable npn_cells
+    if {![dict exists $npn_cells $nx]} {
+        error "devices: npn13G2 with Nx = $nx has no terminal map, only Nx = [join [dict keys $npn_cells] { or }]"
+    }
+    return $nx
 }
 
 proc ::sab::devices::rppd_footprint {l} {
@@ -96,9 +120,8 @@ proc ::sab::devices::anchor {placement name kind} {
 
 proc ::sab::devices::load_npn {gds_dir nx} {
     variable npn_loaded
-    if {$nx != 1} {
-        error "devices: npn13G2 with Nx = $nx has no terminal map yet, only Nx = 1"
-    }
+    variable npn_cells
+    npn_cell_check $nx
     if {![dict exists $npn_loaded $nx]} {
         set path [file join $gds_dir npn13G2_nx$nx.gds]
         if {![file readable $path]} {
@@ -108,27 +131,34 @@ proc ::sab::devices::load_npn {gds_dir nx} {
         gds readonly true
         gds read $path
         load $current
-        dict set npn_loaded $nx npn13G2
+        dict set npn_loaded $nx [dict get $npn_cells $nx]
     }
     return [dict get $npn_loaded $nx]
 }
 
-# Place an npn13G2 with its emitter centre at (x, y).  Returns the
-# terminal rectangles in cell coordinates.
-proc ::sab::devices::npn {name x y {orient N}} {
+# Place an npn13G2 with its emitter centre at (x, y), or for Nx = 2 the
+# midpoint of its emitters.  Returns the terminal rectangles in cell
+# coordinates.
+proc ::sab::devices::npn {name x y {orient N} {nx 1}} {
     variable npn_shape
+    variable npn_shape_nx2
+    variable npn_origin_nx2
+    variable npn_cells
+    set cell [dict get $npn_cells [npn_cell_check $nx]]
+    set shapes [expr {$nx == 1 ? $npn_shape : $npn_shape_nx2}]
+    set origin_x [expr {$nx == 1 ? $x : $x + $npn_origin_nx2}]
     set magic_orient [expr {$orient eq "MX" ? "v" : ""}]
-    box [::sab::draw::fmt $x] [::sab::draw::fmt $y] [::sab::draw::fmt $x] [::sab::draw::fmt $y]
+    box [::sab::draw::fmt $origin_x] [::sab::draw::fmt $y] [::sab::draw::fmt $origin_x] [::sab::draw::fmt $y]
     if {$magic_orient eq ""} {
-        getcell npn13G2 child 0 0 parent [::sab::draw::fmt $x] [::sab::draw::fmt $y]
+        getcell $cell child 0 0 parent [::sab::draw::fmt $origin_x] [::sab::draw::fmt $y]
     } else {
-        getcell npn13G2 $magic_orient child 0 0 parent [::sab::draw::fmt $x] [::sab::draw::fmt $y]
+        getcell $cell $magic_orient child 0 0 parent [::sab::draw::fmt $origin_x] [::sab::draw::fmt $y]
     }
     identify $name
     select clear
 
-    set shape [dict create name $name x $x y $y orient $orient]
-    dict for {key rect} $npn_shape {
+    set shape [dict create name $name x $x y $y orient $orient nx $nx]
+    dict for {key rect} $shapes {
         dict set shape $key [place_rect $rect $x $y $orient]
     }
     return $shape
@@ -346,6 +376,12 @@ proc ::sab::devices::filter_cap {template width vee_x} {
     set y1 [expr {$plate_y1 + $enclosure}]
     set y2 [expr {$height - $m5_edge - $enclosure}]
     set w [expr {floor(($x2 - $x1) * 100 + 1e-6) / 100.0}]
+
+    # Magic's generator draws 30 um at most, so a wider cell centres it
+    if {$w > 30.0} {
+        set x1 [expr {round(($x1 + $x2) * 100) / 200.0 - 15.0}]
+        set w 30.0
+    }
     set l [expr {floor(($y2 - $y1) * 100 + 1e-6) / 100.0}]
     set cap [cmim XCF [expr {$x1 + $w / 2.0}] [expr {$y1 + $l / 2.0}] $w $l]
 

@@ -24,12 +24,12 @@ for nx in nx_list:
         sys.stderr.write("npn_pcell: SG13_dev has no npn13G2; is KLAYOUT_PATH set?\n")
         sys.exit(1)
 
-    # Static copy that keeps the device's own name, because the
-    # extraction recognises the npn13G2 by it
+    # Static copy.  Nx = 1 keeps the device's own name; wider devices get
+    # names of their own, because Magic holds one cell under each name.
     static = layout.create_cell("npn13G2_static")
     static.copy_tree(device)
     layout.delete_cell(device.cell_index())
-    static.name = "npn13G2"
+    static.name = "npn13G2" if nx == 1 else "npn13G2_nx%d" % nx
 
     path = os.path.join(out_dir, "npn13G2_nx%d.gds" % nx)
     layout.write(path)

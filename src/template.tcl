@@ -14,7 +14,7 @@ namespace eval ::sab::template {
         tail_series_drop two_level_vce_min l1_drive l1_out_zero
         l1_out_one l2_out_zero l2_out_one tail_ua tail_nx degen_ohm
         m5_edge_space tm1_edge_space m5_island_space mim_enclosure
-        filter_drop_max
+        filter_drop_max input_edge_ps follower_drop
     }
     variable required_names {reserved_layers}
 }

@@ -120,4 +120,14 @@ namespace eval ::sab::template {
     variable tail_ua           800
     variable tail_nx           1
     variable degen_ohm         250
+
+    # ------------------------------------------------------------------------
+    # Emitter-follower output
+    # ------------------------------------------------------------------------
+    # The benches drive every input with linear edges of this length.  The
+    # follower branch filter drops follower_drop at typ and about 8 % more at
+    # res_wcs and 125 C, which the follower sees as forward base-collector
+    # voltage when its input is at VCC.
+    variable input_edge_ps     20
+    variable follower_drop     0.24
 }

@@ -427,6 +427,81 @@ test measure-7.7 {flat current holds no charge} -body {
     ::sab::char::charge {0 100e-12 300e-12} {3e-3 3e-3 3e-3}
 } -result 0.0
 
+# A 10 mV step over 10 ps into 10 fF draws 10 uA while it ramps.  The
+# conductive cases add 3 mS along the pin's voltage, as IREF draws.
+set step_times {0 20e-12 20e-12 30e-12 30e-12 2e-9}
+set step_up    {0 0 0 0.01 0.01 0.01}
+proc step_currents {farad siemens volts} {
+    set ramp [expr {$farad * 0.01 / 10e-12}]
+    set flows [list 0 0 $ramp $ramp 0 0]
+    if {[lindex $volts end] < 0} {
+        set flows [lmap flow $flows {expr {-$flow}}]
+    }
+    lmap flow $flows volt $volts {expr {$flow + $siemens * $volt}}
+}
+proc near {value expected} {
+    expr {abs($value - $expected) <= 1e-6 * abs($expected)}
+}
+
+test measure-7.8 {a pure capacitance reads its value} -body {
+    near [::sab::char::step_capacitance $step_times $step_up \
+            [step_currents 10e-15 0 $step_up]] 10e-15
+} -result 1
+
+test measure-7.9 {a conductive pin reads its capacitance alone} -body {
+    near [::sab::char::step_capacitance $step_times $step_up \
+            [step_currents 10e-15 3e-3 $step_up]] 10e-15
+} -result 1
+
+test measure-7.10 {a step down reads the same capacitance} -body {
+    set down [lmap volt $step_up {expr {-$volt}}]
+    near [::sab::char::step_capacitance $step_times $down \
+            [step_currents 10e-15 3e-3 $down]] 10e-15
+} -result 1
+
+test measure-7.11 {twice the capacitance reads twice} -body {
+    near [::sab::char::step_capacitance $step_times $step_up \
+            [step_currents 20e-15 3e-3 $step_up]] 20e-15
+} -result 1
+
+test measure-7.12 {charge less the end current alone counts the conductance} -body {
+    set currents [step_currents 10e-15 3e-3 $step_up]
+    expr {abs([::sab::char::charge $step_times $currents] / 0.01) > 5 * 10e-15}
+} -result 1
+
+proc figures_file {text} {
+    set path [file join $::work figures.txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test measure-7.14 {printed figures are read by name} -body {
+    ::sab::char::printed_figures [figures_file "standing_w = 1.0334565746e-03\ncapacitance_f = 3.5846068763e-15\n"] \
+            {capacitance_f standing_w}
+} -result {capacitance_f 3.5846068763e-15 standing_w 1.0334565746e-03}
+
+test measure-7.15 {a figure printed twice fails} -body {
+    ::sab::char::printed_figures [figures_file "capacitance_f = 1e-15\ncapacitance_f = 2e-15\n"] capacitance_f
+} -returnCodes error -match glob -result {*holds no single capacitance_f}
+
+test measure-7.16 {a missing figure fails} -body {
+    ::sab::char::printed_figures [figures_file "standing_w = 1e-3\n"] capacitance_f
+} -returnCodes error -match glob -result {*holds no single capacitance_f}
+
+test measure-7.17 {a figure that is no number fails} -body {
+    ::sab::char::printed_figures [figures_file "capacitance_f = nan\n"] capacitance_f
+} -returnCodes error -match glob -result {*which is no number}
+
+test measure-7.18 {a missing figures file fails} -body {
+    ::sab::char::printed_figures [file join $::work absent.txt] capacitance_f
+} -returnCodes error -match glob -result {*is missing}
+
+test measure-7.13 {a pin that does not move fails} -body {
+    ::sab::char::step_capacitance $step_times {0 0 0 5e-5 5e-5 5e-5} {0 0 1e-6 1e-6 0 0}
+} -returnCodes error -match glob -result {the pin moved *}
+
 # ----------------------------------------------------------------------------
 # Transition energy
 # ----------------------------------------------------------------------------

@@ -69,6 +69,13 @@ set delay_tolerance      0.03
 set bias_frequency          100e6
 set bias_capacitance_tolerance 0.20
 
+# IREF's admittance falls with frequency, so Liberty takes it at 1 GHz.  A
+# unit current into the pin gives the same admittance as Liberty's unit
+# voltage to within rounding.  A 1 mV sine in the time domain reads about
+# 9 % lower at tt (3.28 against 3.58 fF), and 20 % still fails a factor of 2.
+set iref_ac_tolerance   0.02
+set iref_sine_tolerance 0.20
+
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
@@ -230,8 +237,10 @@ proc unit_scale {text units what} {
 }
 
 # Library, cell body and units
-proc parse_liberty {text where} {
-    global cell
+proc parse_liberty {text where {name ""}} {
+    if {$name eq ""} {
+        set name $::cell
+    }
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {\\\n} $text " " text
 
@@ -240,7 +249,7 @@ proc parse_liberty {text where} {
         error "$where holds no single library group"
     }
     set library [lindex $libraries 1]
-    set body [liberty_group $library cell $cell $where]
+    set body [liberty_group $library cell $name $where]
 
     set time [unit_scale [liberty_attribute $library time_unit $where] \
             {ps 1e-12 ns 1e-9 us 1e-6} "time_unit of $where"]
@@ -257,8 +266,8 @@ proc parse_liberty {text where} {
             time $time power $power capacitance $capacitance
 }
 
-proc read_liberty {path} {
-    parse_liberty [read_text $path "Liberty file"] $path
+proc read_liberty {path {name ""}} {
+    parse_liberty [read_text $path "Liberty file"] $path $name
 }
 
 proc max_capacitance {liberty pin} {
@@ -371,10 +380,9 @@ proc lib_path {corner} {
     file join $::lib_dir sab_$corner.lib
 }
 
-# Models, cell and fixture. The reference runs from its own copy of VCC,
-# as in signoff/sab.toml, so that vvcc carries the cell's current alone.
-proc deck_head {corner title} {
-    global pdk_root model_libraries extracted cell cell_ports iref_amp
+# Model sections, temperature and supply of a corner
+proc model_head {corner title} {
+    global pdk_root model_libraries
     set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
     set vdd [corner_setting $corner vdd]
 
@@ -392,6 +400,15 @@ proc deck_head {corner title} {
     append text ".option seed=1\n"
     append text ".temp [corner_setting $corner temp]\n"
     append text ".param vdd=$vdd\n"
+    return $text
+}
+
+# Models, cell and fixture. The reference runs from its own copy of VCC,
+# as in signoff/sab.toml, so that vvcc carries the cell's current alone.
+proc deck_head {corner title} {
+    global extracted cell cell_ports iref_amp
+    set vdd [corner_setting $corner vdd]
+    set text [model_head $corner $title]
 
     set cell_netlist [file join $extracted $cell.spice]
     set bias_netlist [file join $extracted sab_bias_ref.spice]
@@ -538,6 +555,82 @@ print bias_cap_ff
     return $text
 }
 
+# The reference alone, IREF fed from ground through the pin node iref_pin
+# and VB open, as the characteriser measures it.  The feed is held by a
+# large capacitor unless held is 0.
+proc reference_head {corner title {held 1}} {
+    global extracted iref_amp
+    set vdd [corner_setting $corner vdd]
+    set text [model_head $corner $title]
+    set netlist [file join $extracted sab_bias_ref.spice]
+    subckt_ports $netlist sab_bias_ref {IREF VB VCC VEE}
+    append text ".include $netlist\n"
+    append text "xref iref_pin VB VCC VEE sab_bias_ref\n"
+    append text "vvcc VCC 0 $vdd\nvvee VEE 0 0\n"
+    append text "iref 0 IREF [format %g $iref_amp]\n"
+    if {$held} {
+        append text "cfeed IREF 0 1u\n"
+    }
+    return $text
+}
+
+# IREF driven by a 1 mV sine at 1 GHz in series with its feed: the current
+# in quadrature with the pin's voltage over the last two periods, in the
+# time domain, against Liberty's figure from the AC admittance
+proc iref_sine_deck {corner} {
+    set text [reference_head $corner "IREF sine response at $corner"]
+    append text "vsig iref_pin IREF sin(0 1m 1e9)\n"
+    append text {
+.control
+tran 0.25p 6n 0 0.25p
+linearize v(iref_pin) i(vsig)
+let flow = -i(vsig)
+let omega = 2 * pi * 1e9
+let turned = integ(flow * cos(omega * time))
+let first = 4n / 0.25p
+let last = 6n / 0.25p
+let quadrature = (turned[last] - turned[first]) * 2 / 2n
+let iref_sine_ff = quadrature / (omega * 1m) * 1e15
+print iref_sine_ff
+.endc
+.end
+}
+    return $text
+}
+
+# A unit AC current into IREF beside its feed: the pin's impedance, turned
+# into the capacitance of its admittance at 1 GHz
+proc iref_current_deck {corner} {
+    set text [reference_head $corner "IREF driven by current at $corner" 0]
+    append text "vfeed iref_pin IREF 0\niac 0 iref_pin dc 0 ac 1\n"
+    append text {
+.control
+ac lin 1 1e9 1e9
+let admittance = 1 / v(iref_pin)
+let iref_ac_ff = imag(admittance) / (2 * pi * 1e9) * 1e15
+print iref_ac_ff
+.endc
+.end
+}
+    return $text
+}
+
+# Standing power of the reference from its operating point
+proc reference_power_deck {corner} {
+    set vdd [corner_setting $corner vdd]
+    set text [reference_head $corner "reference standing power at $corner"]
+    append text "vfeed iref_pin IREF 0\n"
+    append text [string map [list @vdd $vdd] {
+.control
+op
+let power_uw = -@vdd * i(vvcc) * 1e6
+print power_uw
+.endc
+.end
+}]
+    return $text
+}
+
 # OSDI models, loaded before the deck
 proc spiceinit_text {} {
     global pdk_root osdi_models
@@ -641,6 +734,9 @@ set plan {
     power_true     {power_deck tt true}           power_uw
     power_false    {power_deck tt false}          power_uw
     bias_tt        {bias_deck tt}                 bias_cap_ff
+    iref_sine_tt   {iref_sine_deck tt}            iref_sine_ff
+    iref_ac_tt     {iref_current_deck tt}         iref_ac_ff
+    reference_tt   {reference_power_deck tt}      power_uw
 }
 
 set started [clock milliseconds]
@@ -942,6 +1038,60 @@ test char_sim-5.3 {half or twice the admittance's figure is told apart} -body {
     list [disagreement "" [expr {$measured / 2}] $measured $bias_capacitance_tolerance fF] \
             [disagreement "" [expr {$measured * 2}] $measured $bias_capacitance_tolerance fF]
 } -match glob -result {{*off*} {*off*}}
+
+# ----------------------------------------------------------------------------
+# Bias reference at tt
+# ----------------------------------------------------------------------------
+
+proc reference_figure {corner what} {
+    set liberty [read_liberty [lib_path $corner] sab_bias_ref]
+    set where "sab_bias_ref of [dict get $liberty where]"
+    set body [dict get $liberty cell]
+    switch -- $what {
+        iref {
+            set pin [liberty_group $body pin IREF $where]
+            expr {[liberty_number $pin capacitance $where] * [dict get $liberty capacitance]}
+        }
+        power {
+            set group [liberty_group $body leakage_power "" $where]
+            expr {[liberty_number $group value $where] * [dict get $liberty power]}
+        }
+    }
+}
+
+# The helper's collector carries the bleed current and the reference's base
+# current, under 1 %.  VB is one VBE of the reference at 0.8 mA (0.87 V at
+# 25 C) over the 0.2 V of its degeneration, and the bleed is 2603 ohm.
+proc hand_reference_power {corner} {
+    set vdd [corner_setting $corner vdd]
+    expr {$vdd * (0.87 + 0.20) / 2603.0}
+}
+
+test char_sim-7.1 {IREF capacitance against a current-driven admittance} -body {
+    disagreement "IREF capacitance" [expr {[reference_figure tt iref] * 1e15}] \
+            [figure iref_ac_tt iref_ac_ff] $iref_ac_tolerance fF
+} -result {}
+
+test char_sim-7.2 {IREF capacitance against a 1 GHz sine in the time domain} -body {
+    disagreement "IREF capacitance" [expr {[reference_figure tt iref] * 1e15}] \
+            [figure iref_sine_tt iref_sine_ff] $iref_sine_tolerance fF
+} -result {}
+
+test char_sim-7.5 {half or twice the current-driven figure is told apart} -body {
+    set measured [figure iref_ac_tt iref_ac_ff]
+    list [disagreement "" [expr {$measured / 2}] $measured $iref_ac_tolerance fF] \
+            [disagreement "" [expr {$measured * 2}] $measured $iref_ac_tolerance fF]
+} -match glob -result {{*off*} {*off*}}
+
+test char_sim-7.3 {reference leakage_power against VCC times the bleed current} -body {
+    disagreement "leakage_power" [expr {[reference_figure tt power] * 1e6}] \
+            [expr {[hand_reference_power tt] * 1e6}] $power_hand_tolerance uW
+} -result {}
+
+test char_sim-7.4 {reference leakage_power against an operating point} -body {
+    disagreement "leakage_power" [expr {[reference_figure tt power] * 1e6}] \
+            [figure reference_tt power_uw] $power_op_tolerance uW
+} -result {}
 
 # ----------------------------------------------------------------------------
 # Figures of this run

@@ -10,7 +10,7 @@ foreach part {template sizing grid} {
     source [file join $root src $part.tcl]
 }
 set template [::sab::template::read_file [file join $root tech template.tcl]]
-foreach cell {sab_cml_buf_x1 sab_bias_ref} {
+foreach cell {sab_cml_buf_x1 sab_bias_ref sab_ef_x2} {
     source [file join $root cells $cell $cell.tcl]
 }
 
@@ -37,6 +37,10 @@ set cases {
     sab_bias_ref   width_um    0.799  1.201
     sab_bias_ref   helper_ohm  399    1001
     sab_bias_ref   bleed_ohm   1499   2751
+    sab_ef_x2      sink_ua     699    1001
+    sab_ef_x2      load_ff     4.9    100.1
+    sab_ef_x2      width_um    0.799  1.201
+    sab_ef_x2      filter_min_ff 99.9 950.1
 }
 
 foreach {cell name low high} $cases {
@@ -48,6 +52,25 @@ foreach {cell name low high} $cases {
         limit_error $cell $name $high
     } -match glob -result "$name $high is out of range*"
 }
+
+# ----------------------------------------------------------------------------
+# Follower sink against its load
+# ----------------------------------------------------------------------------
+
+# 800 uA slews 53.3 fF over the 300 mV swing in 20 ps.  A call that passes
+# every check goes on to draw, which fails in plain tclsh at the first
+# Magic command.
+test recipes-ef-load-over "a load that needs more than the sink is refused" -body {
+    limit_error sab_ef_x2 sink_ua 800 load_ff 54
+} -result "sink_ua 800 is below the 810 uA that 54 fF needs under a 20 ps edge"
+
+test recipes-ef-load-under "a load just inside the sink passes the sizing" -body {
+    limit_error sab_ef_x2 sink_ua 800 load_ff 53
+} -match glob -result {invalid command name "*"}
+
+test recipes-ef-sink-over "a larger sink carries the larger load" -body {
+    limit_error sab_ef_x2 sink_ua 820 load_ff 54
+} -match glob -result {invalid command name "*"}
 
 test recipes-garbled "a value that is no number is refused" -body {
     limit_error sab_cml_buf_x1 tail_ua 0.8mA

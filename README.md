@@ -61,6 +61,7 @@ The cells drawn so far are listed below. The rest of the plan is listed in `sign
 |---|---|---|---|
 | sab_bias_ref | VB for the tail units from IREF | IREF VB VCC VEE | 46 sites, 22.08 x 26.46 um |
 | sab_cml_buf_x1 | Y = A, one 0.8 mA tail unit, filtered loads | A A_N Y Y_N VB VCC VEE | 57 sites, 27.36 x 26.46 um |
+| sab_ef_x2 | Y = A at level L2, for loads outside the library | A A_N Y Y_N VB VCC VEE | 80 sites, 38.40 x 26.46 um |
 
 IREF must be 800 uA from a current source on VCC whose output stops at VCC, and it must be up
 whenever VCC is. A diode-connected cascode over the reference keeps every device of
@@ -75,50 +76,80 @@ within 40 mV and Y high within the L1 window. The cells reserve Metal5, TopVia1 
 (`tech/template.tcl`), and their LEF views obstruct those layers, so a block routes on Metal1 to
 Metal4.
 
+sab_ef_x2 is the library's driver towards loads outside it, rated for 50 fF on each leg. Each
+output is an npn13G2 follower (Nx = 2) over a sink of one 0.8 mA tail unit, so the outputs sit
+one VBE below the inputs, at level L2. The sink current is chosen so that it slews the rated
+load faster than a 20 ps L1 edge (at least 750 uA), because a falling follower that cuts off
+breaks the balance of the two followers' currents. The followers draw through a branch of
+their own: two 300 ohm rppd in parallel from VCC to VCCF, which drop 0.24 V at typ, and a
+30 by 22.68 um cmim over the cell.
+
+An L2 output must never drive a library input, because a second level shift saturates the
+lower tail of the cell behind it. `tclsh check/levels.tcl NETLIST` reads a structural SPICE or
+Verilog netlist, takes the port directions from `cells/NAME/NAME.v`, and fails when an
+sab_ef_x2 output reaches the input of any library cell, through hierarchy and renamed nets. A
+netlist that it cannot read also fails. It does not follow a net through a kit device or a
+block outside the library, and it reads a SPICE title line as a statement (both listed in
+`tests/misses.txt`).
+
 ## 5. Supply current
 
-The table below gives the peak-to-peak supply current of sab_cml_buf_x1 over one settled
-1 GHz period with 20 ps input edges and one sab_cml_buf_x1 input plus 5 fF on each output, from
-the spec check of `signoff run signoff/sab.toml` on the extracted netlist. The specification
-allows 10 %, with a stretch goal of 3 %.
+The table below gives the peak-to-peak supply current over one settled 1 GHz period with 20 ps
+input edges, from the spec check of `signoff run signoff/sab.toml` on the extracted netlists.
+sab_cml_buf_x1 drives one sab_cml_buf_x1 input plus 5 fF on each output, and sab_ef_x2 its
+rated 50 fF on each output. The specification allows 10 %, with a stretch goal of 3 %.
 
-| Corner | Share of the mean | Peak to peak |
-|---|---|---|
-| tt | 5.46 % | 44.0 uA |
-| ss | 3.44 % | 27.6 uA |
-| sf | 4.75 % | 38.3 uA |
+| Corner | sab_cml_buf_x1, share | sab_cml_buf_x1, peak to peak | sab_ef_x2, share | sab_ef_x2, peak to peak |
+|---|---|---|---|---|
+| tt | 5.46 % | 44.0 uA | 1.37 % | 21.9 uA |
+| ss | 3.44 % | 27.6 uA | 1.29 % | 20.6 uA |
+| sf | 4.75 % | 38.3 uA | 1.64 % | 26.3 uA |
 
-The same bench gives 34.2 % (273 uA) at tt without the filter.
+The buffer's bench gives 34.2 % (273 uA) at tt without its filter. The follower's bench gives
+26.6 % (428 uA) at tt with its filter shrunk to a 2 by 0.5 um rppd (100 ohm) and a 3 by 3 um
+cmim, on the schematic (`signoff sim signoff/sab.toml sab_ef_x2 --schematic`).
 
 ## 6. Characterisation
 
-`char/char.tcl` characterises each logic cell on the netlist that `signoff extract` writes, at
+`char/char.tcl` characterises each cell on the netlist that `signoff extract` writes, at
 each corner of the specification, and writes `build/lib/sab_tt.lib`, `sab_ss.lib` and
 `sab_sf.lib`. It reads the corners, the `levels` and the VB fixture from `signoff/sab.toml`, so
 the cell is driven and loaded exactly as the sign-off checks drive it. Each ngspice run has
 one thread and a folder of its own under build/char, and `make lib JOBS=N` sets the number of
 runs at once.
 
-The tables span input transitions of 4 to 500 ps and loads of 2 fF to 1 pF. Both legs of a
-pair switch together with straight edges between the L1 levels. Delay is taken from the
+The tables span 13 input transitions of 4 to 500 ps and 16 loads of 2 fF to 1 pF, about 1.5
+apart. A coarser grid left the follower's falling edge more than 5 % off its interpolation
+between points, because the edge turns from following the input to slewing the load along a
+line across the grid. Both legs of a pair switch together with straight edges between the L1
+levels. Delay is taken from the
 input's 50 % point between its levels to the output's 50 % point of its own swing, and
 transition from 20 to 80 % of that swing. The other figures are defined as below.
 
 | Figure | Definition |
 |---|---|
 | capacitance of A, A_N | charge delivered by the input's source over the whole edge, less its standing current, over the 300 mV swing |
-| capacitance of VB | charge through a 10 mV step in series with the fixture's VB, over the pin's change, mean of a step up and a step down |
+| capacitance of VB | charge through a 10 mV step in series with the fixture's VB, beyond the current that the pin's conductance carries, over 2 ns and the pin's change, mean of a step up and a step down |
+| capacitance of IREF | imaginary part of the pin's admittance at 1 GHz over 2 pi times 1 GHz, with 800 uA fed from ground and VB open |
 | leakage_power | VCC times the settled VCC current in each input state |
 | internal_power | VCC times the charge that VCC delivers over the edge, less the standing current, less CV2/2 at the full VCC for each switching output, shared between the two outputs |
-| max_capacitance | the largest load on each leg at which Y - Y_N still swings 500 mV peak to peak at 1 GHz with 20 ps input edges |
+| max_capacitance | the largest load on each leg at which Y - Y_N still swings 500 mV peak to peak at 1 GHz with 20 ps input edges, at most the 1 pF end of the tables |
 
 A CML cell draws a constant current, so its supply delivers almost no charge on an edge. A
 power tool still books CV2/2 at the full supply for every output edge, and the negative
 internal power of each output takes that back. The VB fixture draws from its own copy of VCC,
 because one sab_bias_ref feeds up to 32 tail units and its power belongs to none of them.
-sab_bias_ref is not in the Liberty files yet (`signoff/pending`).
+
+sab_bias_ref is in the Liberty files as a `dont_use` cell with no arc. Its IREF is fed 800 uA
+from ground, so that its leakage_power is the cell's own VCC current, and VB is an output with
+no function. IREF is a biased diode node inside a feedback loop, and its admittance falls with
+frequency. An AC sweep on the extracted netlist at tt, made while choosing the measure and not
+kept, gave 18.6 fF at 100 MHz and 3.6 fF at 1 GHz, and a 10 mV step gave a charge of the wrong
+sign, so IREF is stated at the rated 1 GHz.
+The highest rate of sab_ef_x2 is searched with its rated 50 fF on each output, never with a
+library input.
 
 The committed views in lib/ are copies made by `make views`, and the `[[rebuilt]]` check of
 `signoff` compares them with a fresh characterisation. The specify delays of each Verilog
-model are the tt table entries at a 12 ps input transition and a 15 fF load, the datasheet
-point in the Makefile, and `make verilog` writes them.
+model are the tt table entries at a 12 ps input transition and a 15 fF load, or 50 fF for the
+L2 outputs of sab_ef_x2, the datasheet points in the Makefile, and `make verilog` writes them.
