@@ -168,7 +168,7 @@ proc ::sab::char::bias_deck {job pin} {
     foreach {name step} [list up $bias_step down -$bias_step] {
         append text "alter @vstep\[pwl\] = \[ 0 0 20p 0 30p $step 1000 $step \]\n"
         append text "tran 0.1p 2n 0 0.5p\n"
-        append text "wrdata bias-$name.txt v(${pin}_pin) i(vstep) i(vvcc)\n"
+        append text "wrdata bias-$name.txt v(${pin}_pin) i(vstep)\n"
         append text "destroy all\n"
     }
     append text "quit\n.endc\n.end\n"
@@ -402,7 +402,7 @@ proc ::sab::char::arc_results {job} {
 proc ::sab::char::bias_capacitance {folder pin} {
     set values {}
     foreach name {up down} {
-        set waves [read_waves [file join $folder bias-$name.txt] [list volts current vcc_current]]
+        set waves [read_waves [file join $folder bias-$name.txt] [list volts current]]
         if {[catch {step_capacitance [dict get $waves time] [dict get $waves volts] \
                 [dict get $waves current]} value]} {
             error "$pin: $value"
@@ -411,7 +411,6 @@ proc ::sab::char::bias_capacitance {folder pin} {
     }
     expr {([lindex $values 0] + [lindex $values 1]) / 2.0}
 }
-
 
 proc ::sab::char::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}

@@ -6,31 +6,38 @@ namespace eval ::sab::devices {
     variable npn_loaded [dict create]
     variable generated_cells [dict create]
 
-    # npn13G2, Nx = 1, from the kit's PCell: terminals about the emitter
-    # centre, in um
-    variable npn_shape {
-        collector {-0.925  1.010 0.925  1.250}
-        base      {-0.975 -1.260 0.975 -1.020}
-        emitter   {-0.925 -0.785 0.925  0.770}
-        activ     {-3.150 -3.130 3.150  3.580}
-        psd       {-3.350 -3.330 3.350  3.780}
-        core      {-2.650 -2.630 2.650  3.080}
+    # npn13G2 from the kit's PCell, one entry for each Nx: its Magic cell
+    # name as src/npn_pcell.py writes it, the sites of its column, the
+    # PCell's origin (the first emitter) from the device centre, and the
+    # terminals about that centre, in um
+    variable npn_types {
+        1 {
+            cell    npn13G2
+            sites   15
+            origin  0.0
+            shape {
+                collector {-0.925  1.010 0.925  1.250}
+                base      {-0.975 -1.260 0.975 -1.020}
+                emitter   {-0.925 -0.785 0.925  0.770}
+                activ     {-3.150 -3.130 3.150  3.580}
+                psd       {-3.350 -3.330 3.350  3.780}
+                core      {-2.650 -2.630 2.650  3.080}
+            }
+        }
+        2 {
+            cell    npn13G2_nx2
+            sites   19
+            origin  -0.925
+            shape {
+                collector {-1.850  1.020 1.850  1.460}
+                base      {-1.900 -1.260 1.900 -1.020}
+                emitter   {-1.850 -0.785 1.850  0.770}
+                activ     {-4.075 -3.130 4.075  3.580}
+                psd       {-4.275 -3.330 4.275  3.780}
+                core      {-3.575 -2.630 3.575  3.080}
+            }
+        }
     }
-
-    # Nx = 2 about the midpoint of its two emitters, which lies 0.925 um
-    # right of the PCell's origin on the first emitter
-    variable npn_shape_nx2 {
-        collector {-1.850  1.020 1.850  1.460}
-        base      {-1.900 -1.260 1.900 -1.020}
-        emitter   {-1.850 -0.785 1.850  0.770}
-        activ     {-4.075 -3.130 4.075  3.580}
-        psd       {-4.275 -3.330 4.275  3.780}
-        core      {-3.575 -2.630 3.575  3.080}
-    }
-    variable npn_origin_nx2 -0.925
-
-    # Magic cell name of each Nx, as src/npn_pcell.py writes it
-    variable npn_cells {1 npn13G2 2 npn13G2_nx2}
 }
 
 # ----------------------------------------------------------------------------
@@ -63,18 +70,17 @@ proc ::sab::devices::center {rect} {
 # rppd takes 3 sites and the height of its pSD, rounded up to an even number of
 # steps so that its centre stays on the manufacturing grid.
 proc ::sab::devices::npn_footprint {{nx 1}} {
-    variable npn_shape
-    set sites [dict get {1 15 2 19} [npn_cell_check $nx]]
-    lassign [dict get $npn_shape psd] - y1 - y2
-    return [list $sites [::sab::grid::index mfg [expr {$y2 - $y1}]]]
+    set type [npn_type $nx]
+    lassign [dict get $type shape psd] - y1 - y2
+    return [list [dict get $type sites] [::sab::grid::index mfg [expr {$y2 - $y1}]]]
 }
 
-proc ::sab::devices::npn_cell_check {nx} {
-    variable npn_cells
-    if {![dict exists $npn_cells $nx]} {
-        error "devices: npn13G2 with Nx = $nx has no terminal map, only Nx = [join [dict keys $npn_cells] { or }]"
+proc ::sab::devices::npn_type {nx} {
+    variable npn_types
+    if {![dict exists $npn_types $nx]} {
+        error "devices: npn13G2 with Nx = $nx has no terminal map, only Nx = [join [dict keys $npn_types] { or }]"
     }
-    return $nx
+    return [dict get $npn_types $nx]
 }
 
 proc ::sab::devices::rppd_footprint {l} {
@@ -99,12 +105,11 @@ proc ::sab::devices::rsil_footprint {w l} {
 # Physical anchor of a placed footprint: the emitter centre of an npn13G2
 # (N or MX) or the centre of a resistor
 proc ::sab::devices::anchor {placement name kind} {
-    variable npn_shape
     lassign [dict get $placement $name] x y w h
     set left   [::sab::grid::phys placex $x]
     set bottom [::sab::grid::phys mfg $y]
     set center_x [expr {$left + $w * [::sab::grid::phys placex 1] / 2.0}]
-    lassign [dict get $npn_shape psd] - psd_y1 - psd_y2
+    lassign [dict get [npn_type 1] shape psd] - psd_y1 - psd_y2
     switch -- $kind {
         N      { set center_y [expr {$bottom - $psd_y1}] }
         MX     { set center_y [expr {$bottom + $psd_y2}] }
@@ -120,8 +125,7 @@ proc ::sab::devices::anchor {placement name kind} {
 
 proc ::sab::devices::load_npn {gds_dir nx} {
     variable npn_loaded
-    variable npn_cells
-    npn_cell_check $nx
+    set cell [dict get [npn_type $nx] cell]
     if {![dict exists $npn_loaded $nx]} {
         set path [file join $gds_dir npn13G2_nx$nx.gds]
         if {![file readable $path]} {
@@ -131,7 +135,7 @@ proc ::sab::devices::load_npn {gds_dir nx} {
         gds readonly true
         gds read $path
         load $current
-        dict set npn_loaded $nx [dict get $npn_cells $nx]
+        dict set npn_loaded $nx $cell
     }
     return [dict get $npn_loaded $nx]
 }
@@ -140,13 +144,10 @@ proc ::sab::devices::load_npn {gds_dir nx} {
 # midpoint of its emitters.  Returns the terminal rectangles in cell
 # coordinates.
 proc ::sab::devices::npn {name x y {orient N} {nx 1}} {
-    variable npn_shape
-    variable npn_shape_nx2
-    variable npn_origin_nx2
-    variable npn_cells
-    set cell [dict get $npn_cells [npn_cell_check $nx]]
-    set shapes [expr {$nx == 1 ? $npn_shape : $npn_shape_nx2}]
-    set origin_x [expr {$nx == 1 ? $x : $x + $npn_origin_nx2}]
+    set type [npn_type $nx]
+    set cell [dict get $type cell]
+    set shapes [dict get $type shape]
+    set origin_x [expr {$x + [dict get $type origin]}]
     set magic_orient [expr {$orient eq "MX" ? "v" : ""}]
     box [::sab::draw::fmt $origin_x] [::sab::draw::fmt $y] [::sab::draw::fmt $origin_x] [::sab::draw::fmt $y]
     if {$magic_orient eq ""} {
