@@ -97,10 +97,10 @@ views: $(LEF) $(LIB)
 
 # Specify delays of the Verilog models, from the committed tt Liberty
 verilog:
-	tclsh char/verilog_delays.tcl --lib lib/sab_tt.lib \
+	PYTHON=$(PYTHON) tclsh char/verilog_delays.tcl --lib lib/sab_tt.lib \
 	    --slew $(DATASHEET_SLEW_NS) --load $(DATASHEET_LOAD_PF) \
 	    $(foreach cell,$(filter-out $(L2_CELLS),$(CELLS)),cells/$(cell)/$(cell).v)
-	tclsh char/verilog_delays.tcl --lib lib/sab_tt.lib \
+	PYTHON=$(PYTHON) tclsh char/verilog_delays.tcl --lib lib/sab_tt.lib \
 	    --slew $(DATASHEET_SLEW_NS) --load $(DATASHEET_L2_LOAD_PF) \
 	    $(foreach cell,$(L2_CELLS),cells/$(cell)/$(cell).v)
 

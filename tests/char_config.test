@@ -143,6 +143,12 @@ test config-3.7 {the fixture's cell is included, others are not} -setup {
     lmap line [split [string trim $text] \n] {file tail [lindex $line 1]}
 } -result {sab_cml_buf_x1.spice sab_bias_ref.spice}
 
+test config-3.8 {a fixture's cell with no extracted netlist fails} -body {
+    file delete [file join $work sab_bias_ref.spice]
+    ::sab::char::includes $work sab_cml_buf_x1 \
+            "xbias sab_iref VB sab_vcc VEE sab_bias_ref\niref sab_vcc sab_iref 800u"
+} -returnCodes error -match glob -result {extracted netlist *sab_bias_ref.spice is missing; run signoff extract}
+
 # ----------------------------------------------------------------------------
 # Clean up
 # ----------------------------------------------------------------------------

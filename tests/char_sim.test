@@ -132,207 +132,114 @@ proc subckt_ports {path name expected} {
 # Liberty
 # ----------------------------------------------------------------------------
 
-proc matching_brace {text open} {
-    set depth 0
-    foreach pair [regexp -all -inline -indices -start $open {[{}]} $text] {
-        set at [lindex $pair 0]
-        if {[string index $text $at] eq "\{"} {
-            incr depth
-        } elseif {[incr depth -1] == 0} {
-            return $at
-        }
-    }
-    error "unbalanced braces in the Liberty text"
-}
+source [file join $root char liberty_tables.tcl]
 
-# Groups of a kind, as name and body
-proc liberty_groups {text kind} {
-    set groups {}
-    set start 0
-    set pattern "\\m${kind}\\s*\\((\[^)\]*)\\)\\s*\\\x7b"
-    while {[regexp -indices -start $start $pattern $text whole label]} {
-        set name [string trim [string range $text {*}$label] " \t\n\""]
-        set open [lindex $whole 1]
-        set close [matching_brace $text $open]
-        lappend groups $name [string range $text [expr {$open + 1}] [expr {$close - 1}]]
-        set start [expr {$close + 1}]
-    }
-    return $groups
-}
+# Reads are kept by path and time stamp, because each one starts Python
+set liberty_reads [dict create]
 
-proc liberty_group {text kind name where} {
-    set bodies {}
-    foreach {found body} [liberty_groups $text $kind] {
-        if {$found eq $name} {
-            lappend bodies $body
-        }
-    }
-    if {[llength $bodies] != 1} {
-        error "$where holds [llength $bodies] $kind ($name) groups, expected one"
-    }
-    return [lindex $bodies 0]
-}
-
-# Group text without its inner groups
-proc top_level {body} {
-    set kept ""
-    set depth 0
-    foreach char [split $body ""] {
-        if {$char eq "\{"} {
-            incr depth
-        } elseif {$char eq "\}"} {
-            incr depth -1
-        } elseif {$depth == 0} {
-            append kept $char
-        }
-    }
-    return $kept
-}
-
-proc liberty_attribute {body name where} {
-    set found [regexp -all -inline "\\m${name}\\s*:\\s*(\[^;\]*);" [top_level $body]]
-    if {[llength $found] != 2} {
-        error "$where has no single $name"
-    }
-    string trim [lindex $found 1] " \t\n\""
-}
-
-proc liberty_number {body name where} {
-    set value [liberty_attribute $body $name $where]
-    if {![finite_number $value]} {
-        error "$name of $where is no number: '$value'"
-    }
-    return $value
-}
-
-# Rows of a complex attribute
-proc liberty_rows {body name where} {
-    if {![regexp "\\m${name}\\s*\\((\[^)\]*)\\)" [top_level $body] -> inside]} {
-        error "$where has no $name"
-    }
-    set rows {}
-    foreach {whole row} [regexp -all -inline {"([^"]*)"} $inside] {
-        set numbers {}
-        foreach field [split $row ,] {
-            set field [string trim $field]
-            if {![finite_number $field]} {
-                error "$name of $where holds '$field', which is no number"
-            }
-            lappend numbers $field
-        }
-        lappend rows $numbers
-    }
-    if {[llength $rows] == 0} {
-        error "$name of $where is empty"
-    }
-    return $rows
-}
-
-proc unit_scale {text units what} {
-    if {![regexp {^(1|10|100)\s*([a-zA-Z]+)$} $text -> multiplier unit]
-            || ![dict exists $units [string tolower $unit]]} {
-        error "$what '$text' is not understood"
-    }
-    expr {$multiplier * [dict get $units [string tolower $unit]]}
-}
-
-# Library, cell body and units
-proc parse_liberty {text where {name ""}} {
+# One cell of a Liberty file, with the units of the file in s, F and W
+proc read_liberty {path {name ""}} {
     if {$name eq ""} {
         set name $::cell
     }
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
-
-    set libraries [liberty_groups $text library]
-    if {[llength $libraries] != 2} {
-        error "$where holds no single library group"
+    if {![file isfile $path] || ![file readable $path]} {
+        error "Liberty file $path is missing"
     }
-    set library [lindex $libraries 1]
-    set body [liberty_group $library cell $name $where]
-
-    set time [unit_scale [liberty_attribute $library time_unit $where] \
-            {ps 1e-12 ns 1e-9 us 1e-6} "time_unit of $where"]
-    set power [unit_scale [liberty_attribute $library leakage_power_unit $where] \
-            {pw 1e-12 nw 1e-9 uw 1e-6 mw 1e-3 w 1} "leakage_power_unit of $where"]
-    if {![regexp {\mcapacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*(\w+)\s*\)} \
-            [top_level $library] -> multiplier unit]} {
-        error "$where has no capacitive_load_unit"
+    set key [list $path [file mtime $path] [file size $path]]
+    if {![dict exists $::liberty_reads $key]} {
+        dict set ::liberty_reads $key [::sab::liberty::tables $path]
     }
-    set capacitance [unit_scale "$multiplier$unit" {ff 1e-15 pf 1e-12} \
-            "capacitive_load_unit of $where"]
+    set tables [dict get $::liberty_reads $key]
+    if {![dict exists $tables cells $name]} {
+        error "$path holds no cell $name"
+    }
 
-    dict create library $library cell $body where $where \
-            time $time power $power capacitance $capacitance
+    set liberty [dict create cell [dict get $tables cells $name] where $path]
+    foreach kind {time capacitance power} {
+        if {![dict exists $tables units $kind]} {
+            error "$path gives no $kind unit"
+        }
+        lassign [dict get $tables units $kind] multiplier exponent
+        dict set liberty $kind [expr {$multiplier * 10.0 ** $exponent}]
+    }
+    return $liberty
 }
 
-proc read_liberty {path {name ""}} {
-    parse_liberty [read_text $path "Liberty file"] $path $name
+proc liberty_number {attributes name where scale} {
+    if {![dict exists $attributes $name]} {
+        error "$where has no single $name"
+    }
+    set value [dict get $attributes $name]
+    if {![finite_number $value]} {
+        error "$name of $where is no number: '$value'"
+    }
+    expr {$value * $scale}
+}
+
+# Capacitance attribute of a pin in farads
+proc pin_capacitance {liberty pin name} {
+    set where "pin $pin of [dict get $liberty where]"
+    if {![dict exists $liberty cell pins $pin]} {
+        error "$where is missing"
+    }
+    liberty_number [dict get $liberty cell pins $pin] $name $where \
+            [dict get $liberty capacitance]
 }
 
 proc max_capacitance {liberty pin} {
-    set where "pin $pin of [dict get $liberty where]"
-    set body [liberty_group [dict get $liberty cell] pin $pin $where]
-    expr {[liberty_number $body max_capacitance $where] * [dict get $liberty capacitance]}
+    pin_capacitance $liberty $pin max_capacitance
 }
 
 # Leakage in watts by state
 proc leakage_power {liberty} {
     set states [dict create]
-    foreach {name body} [liberty_groups [dict get $liberty cell] leakage_power] {
-        set where "leakage_power of [dict get $liberty where]"
-        set when [liberty_attribute $body when $where]
-        dict set states $when [expr {[liberty_number $body value $where] \
-                * [dict get $liberty power]}]
+    set where "leakage_power of [dict get $liberty where]"
+    foreach group [dict get $liberty cell leakage] {
+        if {![dict exists $group when]} {
+            error "$where has no single when"
+        }
+        dict set states [dict get $group when] \
+                [liberty_number $group value $where [dict get $liberty power]]
     }
     return $states
 }
 
-proc index_position {indices value what} {
-    set found [lsearch -all -exact -real $indices $value]
+# Index of a grid within a relative 1e-9 of a value, both scaled to SI
+proc index_position {indices scale value unit what} {
+    set point [expr {$value * $unit}]
+    set found [lsearch -all [lmap index $indices {
+        set index [expr {$index * $scale}]
+        expr {abs($index - $point) <= 1e-9 * max(abs($index), abs($point))}
+    }] 1]
     if {[llength $found] != 1} {
-        error "$what holds no single index [format %g $value]"
+        error "$what holds no single index [format %.12g $value]"
     }
     return [lindex $found 0]
 }
 
-# Delay table entry in seconds, at library units
+# Delay table entry in seconds, at a slew in ns and a load in pF
 proc delay_entry {liberty pin related table slew load} {
     set where "pin $pin of [dict get $liberty where]"
-    set pin_body [liberty_group [dict get $liberty cell] pin $pin $where]
-    set timings {}
-    foreach {name body} [liberty_groups $pin_body timing] {
-        if {[liberty_attribute $body related_pin "timing of $where"] eq $related} {
-            lappend timings $body
+    set found {}
+    foreach arc [dict get $liberty cell arcs] {
+        if {[dict get $arc pin] eq $pin && [dict get $arc related] eq $related} {
+            lappend found [dict get $arc tables]
         }
     }
-    if {[llength $timings] != 1} {
-        error "$where holds [llength $timings] timing groups from $related"
+    if {[llength $found] != 1} {
+        error "$where holds [llength $found] timing groups from $related"
     }
-    set groups [liberty_groups [lindex $timings 0] $table]
-    if {[llength $groups] != 2} {
+    if {![dict exists [lindex $found 0] $table]} {
         error "$where holds no single $table table"
     }
-    lassign $groups template body
 
+    set data [dict get [lindex $found 0] $table]
     set where "$table of $where"
-    if {[regexp {\mindex_1\s*\(} [top_level $body]]} {
-        set slews [lindex [liberty_rows $body index_1 $where] 0]
-        set loads [lindex [liberty_rows $body index_2 $where] 0]
-    } else {
-        set shape [liberty_group [dict get $liberty library] lu_table_template \
-                $template [dict get $liberty where]]
-        set slews [lindex [liberty_rows $shape index_1 "template $template"] 0]
-        set loads [lindex [liberty_rows $shape index_2 "template $template"] 0]
-    }
-    set rows [liberty_rows $body values $where]
-    if {[llength $rows] != [llength $slews]
-            || [lsearch -all -not [lmap row $rows {llength $row}] [llength $loads]] ne ""} {
-        error "$where is not [llength $slews] by [llength $loads]"
-    }
-    set row [index_position $slews $slew "index_1 of $where"]
-    set column [index_position $loads $load "index_2 of $where"]
-    expr {[lindex $rows $row $column] * [dict get $liberty time]}
+    set row [index_position [dict get $data index_1] [dict get $liberty time] \
+            $slew 1e-9 "index_1 of $where"]
+    set column [index_position [dict get $data index_2] \
+            [dict get $liberty capacitance] $load 1e-12 "index_2 of $where"]
+    expr {[lindex [dict get $data values] $row $column] * [dict get $liberty time]}
 }
 
 # ----------------------------------------------------------------------------
@@ -787,10 +694,22 @@ test char_sim-1.3 {the tt and sf Liberty files are read} -body {
     return read
 } -result read
 
-test char_sim-1.4 {the Makefile gives the datasheet point} -body {
-    list [make_variable $makefile DATASHEET_SLEW_NS] \
-            [make_variable $makefile DATASHEET_LOAD_PF]
-} -match regexp -result {^\S+ \S+$}
+# make_variable takes positive numbers only, and delay_entry fails a point
+# off the grid
+test char_sim-1.4 {the datasheet point lies on every tt delay grid of the cell} -body {
+    set liberty [read_liberty [lib_path tt]]
+    set slew [make_variable $makefile DATASHEET_SLEW_NS]
+    set load [make_variable $makefile DATASHEET_LOAD_PF]
+    set tables 0
+    foreach arc [dict get $liberty cell arcs] {
+        foreach table {cell_rise cell_fall} {
+            delay_entry $liberty [dict get $arc pin] [dict get $arc related] \
+                    $table $slew $load
+            incr tables
+        }
+    }
+    return $tables
+} -result 4
 
 test char_sim-1.5 {a missing Liberty file fails} -body {
     read_liberty [file join $root no_lib_here sab_tt.lib]
@@ -832,12 +751,56 @@ test char_sim-1.11 {a Verilog model without the arc fails} -body {
     }
 } -returnCodes error -match glob -result {* has no single (A => Y) delay}
 
+# Liberty text in a file of its own
+proc bare_liberty {text} {
+    close [file tempfile path sab_char_sim.lib]
+    write_text $path $text
+    return $path
+}
+
+set bare_text "library (x) {\n time_unit : \"1ns\";\n leakage_power_unit : \"1uW\";\n"
+append bare_text " capacitive_load_unit (1, pf);\n cell ($cell) {\n"
+append bare_text "  pin (Y) {\n   direction : output;\n  }\n }\n}\n"
+
 test char_sim-1.12 {a Liberty pin without max_capacitance fails} -body {
-    set text "library (x) {\n time_unit : \"1ns\";\n leakage_power_unit : \"1uW\";\n"
-    append text " capacitive_load_unit (1, pf);\n cell ($cell) {\n"
-    append text "  pin (Y) {\n   direction : output;\n  }\n }\n}\n"
-    max_capacitance [parse_liberty $text bare.lib] Y
-} -returnCodes error -result {pin Y of bare.lib has no single max_capacitance}
+    set path [bare_liberty $bare_text]
+    try {
+        max_capacitance [read_liberty $path] Y
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {pin Y of *.lib has no single max_capacitance}
+
+test char_sim-1.13 {a Liberty file with an unclosed group fails} -body {
+    set path [bare_liberty [string range $bare_text 0 end-2]]
+    try {
+        read_liberty $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*.lib:*: the file ends inside a group or statement, so the braces are unbalanced}
+
+test char_sim-1.14 {a non-numeric max_capacitance fails} -body {
+    set path [bare_liberty [string map {"direction : output;" \
+            "direction : output;\n   max_capacitance : 0.5o;"} $bare_text]]
+    try {
+        max_capacitance [read_liberty $path] Y
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {max_capacitance of pin Y of *.lib is no number: '0.5o'}
+
+# A relative 2e-9 off the slew index is just past the tolerance, 5e-10 is
+# within it
+test char_sim-1.15 {a point just off the delay grid fails} -body {
+    set slew [make_variable $makefile DATASHEET_SLEW_NS]
+    set load [make_variable $makefile DATASHEET_LOAD_PF]
+    set liberty [read_liberty [lib_path tt]]
+    list [expr {[delay_entry $liberty Y A cell_rise [expr {$slew * (1 + 5e-10)}] $load]
+            == [delay_entry $liberty Y A cell_rise $slew $load]}] \
+            [catch {delay_entry $liberty Y A cell_rise [expr {$slew * (1 + 2e-9)}] $load} message] \
+            $message
+} -match glob -result {1 1 {index_1 of cell_rise of pin Y of * holds no single index *}}
 
 # ----------------------------------------------------------------------------
 # max_capacitance at the rated rate
@@ -993,10 +956,7 @@ test char_sim-4.5 {a swapped rise and fall pair is told apart} -body {
 # ----------------------------------------------------------------------------
 
 proc lib_capacitance {corner pin} {
-    set liberty [read_liberty [lib_path $corner]]
-    set where "pin $pin of [dict get $liberty where]"
-    set body [liberty_group [dict get $liberty cell] pin $pin $where]
-    expr {[liberty_number $body capacitance $where] * [dict get $liberty capacitance]}
+    pin_capacitance [read_liberty [lib_path $corner]] $pin capacitance
 }
 
 # The datasheet point must be no lighter than one sab_cml_buf_x1 input
@@ -1024,19 +984,23 @@ test char_sim-6.1 {the datasheet load covers the rated load at every corner} -bo
 # VB capacitance at tt
 # ----------------------------------------------------------------------------
 
-test char_sim-5.1 {the deck's VB port is the cell's fifth} -body {
-    lsearch -exact $cell_ports VB
-} -result 4
+# bias_deck opens the fifth port of xdut, which must be VB in the netlist
+test char_sim-5.1 {the VB deck opens the netlist's own VB port} -body {
+    set ports [subckt_ports [file join $extracted $cell.spice] $cell $cell_ports]
+    set instance [lsearch -inline -regexp [split [bias_deck tt] \n] {^xdut }]
+    lindex $instance [expr {[lsearch -exact $ports VB] + 1}]
+} -result vb_pin
 
 test char_sim-5.2 {capacitance of VB against its admittance} -body {
     disagreement "VB capacitance" [expr {[lib_capacitance tt VB] * 1e15}] \
             [figure bias_tt bias_cap_ff] $bias_capacitance_tolerance fF
 } -result {}
 
-test char_sim-5.3 {half or twice the admittance's figure is told apart} -body {
+test char_sim-5.3 {half or twice the Liberty VB capacitance is told apart} -body {
+    set lib [expr {[lib_capacitance tt VB] * 1e15}]
     set measured [figure bias_tt bias_cap_ff]
-    list [disagreement "" [expr {$measured / 2}] $measured $bias_capacitance_tolerance fF] \
-            [disagreement "" [expr {$measured * 2}] $measured $bias_capacitance_tolerance fF]
+    list [disagreement "" [expr {$lib / 2}] $measured $bias_capacitance_tolerance fF] \
+            [disagreement "" [expr {$lib * 2}] $measured $bias_capacitance_tolerance fF]
 } -match glob -result {{*off*} {*off*}}
 
 # ----------------------------------------------------------------------------
@@ -1046,15 +1010,16 @@ test char_sim-5.3 {half or twice the admittance's figure is told apart} -body {
 proc reference_figure {corner what} {
     set liberty [read_liberty [lib_path $corner] sab_bias_ref]
     set where "sab_bias_ref of [dict get $liberty where]"
-    set body [dict get $liberty cell]
     switch -- $what {
         iref {
-            set pin [liberty_group $body pin IREF $where]
-            expr {[liberty_number $pin capacitance $where] * [dict get $liberty capacitance]}
+            pin_capacitance $liberty IREF capacitance
         }
         power {
-            set group [liberty_group $body leakage_power "" $where]
-            expr {[liberty_number $group value $where] * [dict get $liberty power]}
+            set groups [dict get $liberty cell leakage]
+            if {[llength $groups] != 1} {
+                error "$where holds [llength $groups] leakage_power groups, expected one"
+            }
+            liberty_number [lindex $groups 0] value $where [dict get $liberty power]
         }
     }
 }
@@ -1077,10 +1042,11 @@ test char_sim-7.2 {IREF capacitance against a 1 GHz sine in the time domain} -bo
             [figure iref_sine_tt iref_sine_ff] $iref_sine_tolerance fF
 } -result {}
 
-test char_sim-7.5 {half or twice the current-driven figure is told apart} -body {
+test char_sim-7.5 {half or twice the Liberty IREF capacitance is told apart} -body {
+    set lib [expr {[reference_figure tt iref] * 1e15}]
     set measured [figure iref_ac_tt iref_ac_ff]
-    list [disagreement "" [expr {$measured / 2}] $measured $iref_ac_tolerance fF] \
-            [disagreement "" [expr {$measured * 2}] $measured $iref_ac_tolerance fF]
+    list [disagreement "" [expr {$lib / 2}] $measured $iref_ac_tolerance fF] \
+            [disagreement "" [expr {$lib * 2}] $measured $iref_ac_tolerance fF]
 } -match glob -result {{*off*} {*off*}}
 
 test char_sim-7.3 {reference leakage_power against VCC times the bleed current} -body {

@@ -54,7 +54,8 @@ proc case_copy {name {edits {}} {target ""}} {
     write_text $target [string map $edits [read_text [file join $::cases $name]]]
 }
 
-# Exit code and the first line on stderr
+# Exit code and the first line on stderr. What the run printed on stdout
+# is kept in printed.
 proc generate {args} {
     set errors [file join $::work stderr.txt]
     set code 0
@@ -66,6 +67,7 @@ proc generate {args} {
         }
         set code [lindex $status 2]
     }
+    set ::printed $output
     set said [lindex [split [string trim [read_text $errors]] \n] 0]
     return [list $code $said]
 }
@@ -316,15 +318,12 @@ test verilog-1.5 {only the block and its comment change} -body {
             [regexp {Placeholder} [read_text $model]]
 } -result {1 0}
 
-test verilog-1.6 {cells without arcs keep their models} -body {
+test verilog-1.6 {a cell without arcs keeps its model and says so} -body {
     set bias [case_copy verilog_bias.v]
-    set absent [case_copy verilog_model.v {verilog_gate verilog_absent}]
     set bias_text [read_text $bias]
-    set absent_text [read_text $absent]
-    list [generate --lib $case_lib {*}$point $bias $absent] \
-            [expr {[read_text $bias] eq $bias_text}] \
-            [expr {[read_text $absent] eq $absent_text}]
-} -result {{0 {}} 1 1}
+    list [generate --lib $case_lib {*}$point $bias] \
+            [expr {[read_text $bias] eq $bias_text}] $printed
+} -match glob -result {{0 {}} 1 {*verilog_bias.v: verilog_bias has no timing arcs in *verilog_lib.lib, model left as it is}}
 
 # 0.012 in units of 100 ps is 0.0012 ns, and 0.00657 is 0.657 ps
 test verilog-1.7 {Liberty time unit of 100ps} -body {
@@ -347,6 +346,14 @@ test verilog-1.9 {timescale of 1ns writes ns to the fs} -body {
             [lindex [specify_lines $model] 0] \
             [check_model $model $case_slew $case_load]
 } -result {{0 {}} {    (A   => Y)   = (0.006570, 0.007030);} {4 arcs agree}}
+
+test verilog-1.10 {a model of a cell absent from the Liberty fails} -body {
+    set bias [case_copy verilog_bias.v]
+    set absent [case_copy verilog_model.v {verilog_gate verilog_absent}]
+    set absent_text [read_text $absent]
+    list [generate --lib $case_lib {*}$point $bias $absent] \
+            [expr {[read_text $absent] eq $absent_text}]
+} -match glob -result {{1 {verilog_delays: *verilog_model.v models verilog_absent, which *verilog_lib.lib does not hold}} 1}
 
 # ----------------------------------------------------------------------------
 # The check catches a wrong delay
@@ -380,15 +387,21 @@ foreach {name edit reason} $faults {
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
+# The last two points lie 2e-9 of their value off the grid, just past the
+# tolerance of 1e-9
 set option_failures [list \
     slew_off      [list --lib $case_lib --slew 0.013 --load 0.013] \
-        "--slew 0.013 ns is not a value of index_1 *never interpolated." \
+        "--slew 0.013 ns is not a value of index_1 of cell_rise of verilog_gate (A => Y) in *never interpolated." \
     load_off      [list --lib $case_lib --slew 0.012 --load 0.012] \
-        "--load 0.012 pF is not a value of index_2 *never interpolated." \
+        "--load 0.012 pF is not a value of index_2 of cell_rise of verilog_gate (A => Y) in *never interpolated." \
     missing_lib   [list --lib [file join $work absent.lib] {*}$point] \
         "cannot read *absent.lib" \
     missing_model [list --lib $case_lib {*}$point [file join $work absent.v]] \
         "cannot read *absent.v" \
+    slew_past     [list --lib $case_lib --slew 0.012000000024 --load 0.013] \
+        "--slew 0.012000000024 ns is not a value of index_1 *" \
+    load_past     [list --lib $case_lib --slew 0.012 --load 0.012999999974] \
+        "--load 0.012999999974 pF is not a value of index_2 *" \
 ]
 
 foreach {name arguments reason} $option_failures {
@@ -399,22 +412,66 @@ foreach {name arguments reason} $option_failures {
     } -match glob -result [list [list 1 "verilog_delays: $reason"] 1]
 }
 
-# Edits of the Liberty case, each leaving it garbled. Line 74 opens the
-# cell_rise table of (A => Y).
+# Points 5e-10 of their value off the grid, inside the tolerance
+test verilog-3.inside {a point within the tolerance takes the grid entry} -body {
+    set model [case_copy verilog_model.v]
+    list [generate --lib $case_lib --slew 0.012000000006 --load 0.012999999994 \
+            $model] [lindex [specify_lines $model] 0]
+} -result {{0 {}} {    (A   => Y)   = (6.570, 7.030);}}
+
+# Edits of the Liberty case, each leaving it garbled or out of what the
+# generator takes. The cell_rise table of (A => Y) is the first one read.
 set middle_row "\"0.00515, 0.00586, 0.00657, 0.00728\", \\\n          "
+set file_end "    \}\n  \}\n\}"
+set own_fall "/* Own indexes, which put the point at row 0, column 0 */\n        cell_fall"
 set liberty_failures [list \
-    short_row   {"0.00586, 0.00657" "0.00586"} \
-        "*:74: cell_rise of verilog_gate pin Y has 3 values in row 1, but index_2 has 4" \
-    missing_row [list $middle_row ""] \
-        "*:74: cell_rise of verilog_gate pin Y has 2 rows, but index_1 has 3 values" \
-    not_number  {0.00657 0.0o657} \
-        "*:74: cell_rise of verilog_gate pin Y, row 1: '0.0o657' is not a number" \
-    short_index {{"0.002, 0.005, 0.013, 0.03"} {"0.002, 0.005, 0.013"}} \
-        "*:74: cell_rise of verilog_gate pin Y has 4 values in row 0, but index_2 has 3" \
-    unbalanced  [list "    \}\n  \}\n\}" "    \}\n  \}\n"] \
-        "*: unbalanced braces, group library (verilog_case) from line 9 is not closed" \
-    time_unit   {"1ns" "1us"} \
-        "* has time_unit '1us', which is not one of 1ps, 10ps, 100ps, 1ns" \
+    short_row      {"0.00586, 0.00657" "0.00586"} \
+        "*short_row.lib: cell_rise of verilog_gate pin Y has 3 values in row 1, but index_2 has 4" \
+    missing_row    [list $middle_row ""] \
+        "*missing_row.lib: cell_rise of verilog_gate pin Y has 2 rows, but index_1 has 3 values" \
+    not_number     {0.00657 0.0o657} \
+        "*not_number.lib: cell_rise of verilog_gate pin Y, values: '0.0o657' is not a number" \
+    empty_field    {"0.00657, " ", "} \
+        "*empty_field.lib: cell_rise of verilog_gate pin Y, values: '' is not a number" \
+    nan            {0.00657 nan} \
+        "*nan.lib: cell_rise of verilog_gate pin Y, values: 'nan' is not a number" \
+    overflow       {0.00657 1e999} \
+        "*overflow.lib: cell_rise of verilog_gate pin Y, values: '1e999' is not a number" \
+    index_text     {"0.004, 0.012, 0.03" "0.004, 0.012, x"} \
+        "*index_text.lib: cell_rise of verilog_gate pin Y, index_1: 'x' is not a number" \
+    short_index    {{"0.002, 0.005, 0.013, 0.03"} {"0.002, 0.005, 0.013"}} \
+        "*short_index.lib: cell_rise of verilog_gate pin Y has 4 values in row 0, but index_2 has 3" \
+    unbalanced     [list $file_end "    \}\n  \}\n"] \
+        "*unbalanced.lib:*: the file ends inside a group or statement, so the braces are unbalanced" \
+    stray_brace    [list $file_end "$file_end\n\}"] \
+        "*stray_brace.lib:*: the file ends inside a group or statement, so the braces are unbalanced" \
+    open_comment   [list $file_end "$file_end\n/* end"] \
+        "*open_comment.lib:*: a comment is not closed" \
+    open_string    {{"A & B";} {"A & B;}} \
+        "*open_string.lib:*: a string is not closed" \
+    hash_comment   {{area : 900.0;} {area : 900.0 # 1;}} \
+        "*hash_comment.lib:*: '#' is neither Liberty nor a number" \
+    slash_comment  {{area : 900.0;} {area : 900.0; // 1}} \
+        "*slash_comment.lib:*: '//' is neither Liberty nor a number" \
+    underscore     {{area : 900.0;} {area : 9_00.0;}} \
+        "*underscore.lib:*: '9_' is neither Liberty nor a number" \
+    two_libraries  {{library (verilog_case)} {library (other) {}
+library (verilog_case)}} \
+        "*two_libraries.lib: the top-level groups are library, library, not one library" \
+    two_units      {{time_unit : "1ns";} {time_unit : "1ns"; time_unit : "1ps";}} \
+        "*two_units.lib: the library has time_unit twice" \
+    time_unit      {"1ns" "1us"} \
+        "*time_unit.lib: time_unit '1us' is not one of 1ps, 10ps, 100ps, 1ns" \
+    load_unit      {{capacitive_load_unit (1, pf);} {}} \
+        "*load_unit.lib: there is no capacitive_load_unit of a number of pf or ff" \
+    template       {{cell_rise (delay_3x4)} {cell_rise (delay_9x9)}} \
+        "*template.lib: cell_rise of verilog_gate pin Y names no lu_table_template of the library" \
+    second_timing  {{related_pin : "B";} {related_pin : "A";}} \
+        "*second_timing.lib: verilog_gate has a second timing group for (A => Y)" \
+    no_cell_fall   [list $own_fall "/* Own indexes */\n        fall_transition"] \
+        "*no_cell_fall.lib has no cell_fall of verilog_gate (B => Y)" \
+    timing_type    {{timing_type : combinational;} {timing_type : rising_edge;}} \
+        "the arc (A => Y) of verilog_gate in *timing_type.lib has timing_type rising_edge, *" \
 ]
 
 foreach {name edits reason} $liberty_failures {
@@ -426,6 +483,12 @@ foreach {name edits reason} $liberty_failures {
                 [expr {[read_text $model] eq $before}]
     } -match glob -result [list [list 1 "verilog_delays: $reason"] 1]
 }
+
+test verilog-3.empty {an empty Liberty file fails} -body {
+    set lib [write_text empty.lib ""]
+    set model [case_copy verilog_model.v]
+    generate --lib $lib {*}$point $model
+} -match glob -result {1 {verilog_delays: *empty.lib: the file holds no Liberty}}
 
 set no_block [list \
     "  specify\n"                      "" \
@@ -460,6 +523,49 @@ test verilog-4.partial {a failing model leaves the others unwritten} -body {
     list [lindex [generate --lib $case_lib {*}$point $good $bad] 0] \
             [expr {[read_text $good] eq $before}]
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Reader process
+# ----------------------------------------------------------------------------
+
+# Runs the generator with PYTHON set to a shell script, which stands for a
+# reader that warns, raises or prints garbage
+proc with_reader {command} {
+    set reader [write_text reader.sh "#!/bin/sh\n$command\n"]
+    file attributes $reader -permissions 0755
+    set saved [array get ::env PYTHON]
+    set ::env(PYTHON) $reader
+    try {
+        set model [case_copy verilog_model.v]
+        set before [read_text $model]
+        list [generate --lib $::case_lib {*}$::point $model] \
+                [expr {[read_text $model] eq $before}]
+    } finally {
+        unset ::env(PYTHON)
+        array set ::env $saved
+    }
+}
+
+set reader_failures {
+    warning   {echo "UserWarning: table read in part" >&2; exec python3 "$@"}
+        {verilog_delays: the Liberty reader warned on *: UserWarning: table read in part}
+    exception {exec python3 -c 'raise ValueError("garbled table")'}
+        {verilog_delays: ValueError: garbled table}
+    silent    {exit 3}
+        {verilog_delays: liberty_tables.py failed on *: child process exited abnormally}
+    garbage   {echo "units \{"}
+        {verilog_delays: liberty_tables.py printed no units and cells for *}
+}
+
+foreach {name command reason} $reader_failures {
+    test verilog-6.$name "a reader's $name fails the run" -body {
+        with_reader $command
+    } -match glob -result [list [list 1 $reason] 1]
+}
+
+test verilog-6.plain {the same wrapper around the reader alone passes} -body {
+    with_reader {exec python3 "$@"}
+} -result {{0 {}} 0}
 
 # ----------------------------------------------------------------------------
 # Committed models
