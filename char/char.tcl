@@ -9,7 +9,7 @@ foreach part {measure deck pool search cells liberty} {
 
 namespace eval ::sab::char {
     # Dense index grid, ns and pF.  The coarse grid takes every other point,
-    # and the dense points between are the centres of its cells.
+    # so the centres of its cells are dense points.
     variable slews {0.004 0.008 0.012 0.0195 0.027 0.0435 0.06 0.095 0.13 0.205 0.28 0.39 0.5}
     variable loads {0.002 0.0045 0.007 0.011 0.015 0.0225 0.03 0.04 0.05 0.075 0.1 0.16 0.22 0.36 0.5 0.75 1.0}
 
@@ -18,24 +18,10 @@ namespace eval ::sab::char {
     variable energy_slews {0.004 0.012 0.5}
     variable energy_loads {0.002 0.05 1.0}
 
-    # Swing that max_capacitance and the highest rate must keep, V
-    variable swing_floor 0.5
-
-    # Searches: rounds, points a round and widenings of the bracket.  Fixed,
-    # so that the figures do not depend on the number of workers.  Two
-    # rounds of three close a bracket of 0.8 to 1.25 times the estimate to
-    # about 1 % of it.
-    variable search_rounds    2
-    variable search_points    3
-    variable search_widenings 4
-    variable highest_rate     40e9
-
-    # Timing points a deck, taken in order of load, so that the edges of
-    # each load share one transient
+    # Timing points a deck, taken in order of load
     variable points_a_deck 32
 
-    # A timing trial's last value must lie this close to its settled level,
-    # as a share of the swing
+    # Farthest end of a trial from its settled level, share of the swing
     variable settle_share 0.01
 }
 
@@ -54,8 +40,7 @@ proc ::sab::char::read_config {config} {
 # A level as the configuration writes it, such as "vdd - 0.30"
 proc ::sab::char::volts {text vdd} {
     set expression [string map [list vdd $vdd] $text]
-    if {![regexp {^[-+*/(). 0-9eE]+$} $expression]
-            || [catch {expr $expression} value]} {
+    if {![regexp {^[-+*/(). 0-9eE]+$} $expression] || [catch {expr $expression} value]} {
         error "'$text' is no voltage"
     }
     return $value
@@ -65,9 +50,7 @@ proc ::sab::char::pin_levels {settings pin vdd} {
     if {![dict exists $settings levels $pin]} {
         error "the configuration gives no levels for $pin"
     }
-    set pair [dict get $settings levels $pin]
-    set low [volts [lindex $pair 0] $vdd]
-    set high [volts [lindex $pair 1] $vdd]
+    lassign [lmap text [dict get $settings levels $pin] {volts $text $vdd}] low high
     if {!($high > $low)} {
         error "levels of $pin are not low then high"
     }
@@ -86,50 +69,40 @@ proc ::sab::char::every_other {values} {
 proc ::sab::char::grid_set {} {
     variable slews
     variable loads
-    set coarse_slews [every_other $slews]
-    set coarse_loads [every_other $loads]
-    list [list [llength $coarse_slews]x[llength $coarse_loads] $coarse_slews $coarse_loads] \
-            [list [llength $slews]x[llength $loads] $slews $loads]
+    lmap grid_slews [list [every_other $slews] $slews] grid_loads [list [every_other $loads] $loads] {
+        list [llength $grid_slews]x[llength $grid_loads] $grid_slews $grid_loads
+    }
 }
 
 proc ::sab::char::grid_points {slews loads} {
-    set points {}
-    foreach slew $slews {
-        foreach load $loads {
-            lappend points [list $slew $load]
-        }
-    }
-    return $points
+    concat {*}[lmap slew $slews {lmap load $loads {list $slew $load}}]
 }
 
 # Centres of the grid's cells, halfway in both axes
 proc ::sab::char::centres {slews loads} {
-    set points {}
-    foreach slew_0 [lrange $slews 0 end-1] slew_1 [lrange $slews 1 end] {
-        foreach load_0 [lrange $loads 0 end-1] load_1 [lrange $loads 1 end] {
-            lappend points [list [format %.6g [expr {($slew_0 + $slew_1) / 2.0}]] \
-                    [format %.6g [expr {($load_0 + $load_1) / 2.0}]]]
-        }
+    set halves {}
+    foreach values [list $slews $loads] {
+        lappend halves [lmap first [lrange $values 0 end-1] second [lrange $values 1 end] {
+            format %.6g [expr {($first + $second) / 2.0}]
+        }]
     }
-    return $points
+    grid_points {*}$halves
 }
 
 # ----------------------------------------------------------------------------
-# Timing results
+# Timing
 # ----------------------------------------------------------------------------
 
-# Timing decks of the points not simulated yet, a deck for each
-# points_a_deck
+# Decks of the points not simulated yet
 proc ::sab::char::timing_folders {job points} {
     variable points_a_deck
-    set wanted {}
+    set wanted [dict create]
     foreach point $points {
-        set key [point_key {*}$point]
-        if {![dict exists $job timing $key] && $key ni [lmap p $wanted {point_key {*}$p}]} {
-            lappend wanted $point
+        if {![dict exists $job timing [point_key {*}$point]]} {
+            dict set wanted [point_key {*}$point] $point
         }
     }
-    set wanted [lsort -real -index 1 [lsort -real -index 0 $wanted]]
+    set wanted [lsort -real -index 1 [lsort -real -index 0 [dict values $wanted]]]
     set folders {}
     for {set first 0} {$first < [llength $wanted]} {incr first $points_a_deck} {
         set chunk [lrange $wanted $first [expr {$first + $points_a_deck - 1}]]
@@ -139,68 +112,54 @@ proc ::sab::char::timing_folders {job points} {
     return $folders
 }
 
-# Stores the results of timing decks in the job, by point, edge and pin:
-# {delay transition first final}.  A trial whose output made less than its
-# window or has not settled stops the characterisation.
+# Results by point, pin and the pin's own edge: {delay transition}, s
 proc ::sab::char::store_timing {job results} {
-    variable settle_share
     set spec [dict get $job spec]
     set pins [lmap output [dict get $spec outputs] {lindex $output 0}]
     foreach result $results {
-        set states [dict create]
         foreach state {true false} {
             set values [dict get $result "state $state"]
             dict set job standing $state [lindex $values 0]
             foreach pin $pins level [lrange $values 1 end] {
-                dict set states $state $pin $level
+                dict set job states $state $pin $level
             }
         }
-        dict set job states $states
         dict for {key values} $result {
-            if {[lindex $key 0] ne "timing"} {
-                continue
+            if {[lindex $key 0] eq "timing"} {
+                lassign $key - slew load trial pin
+                lassign $values delay transition first final
+                set settled [dict get $job states [expr {$trial eq "rise" ? "true" : "false"}] $pin]
+                check_trial $job $pin $first $final $settled "$pin at $slew ns, $load pF"
+                set edge [lindex [dict get [output_edges $spec $trial] $pin] 1]
+                dict set job timing [point_key $slew $load] $pin $edge [list $delay $transition]
             }
-            lassign $key - slew_ns load_pf edge pin
-            lassign $values delay transition first final
-            set point [point_key $slew_ns $load_pf]
-            check_trial $job $pin $edge $first $final \
-                    [dict get $states [expr {$edge eq "rise" ? "true" : "false"}] $pin] \
-                    "$pin at $slew_ns ns, $load_pf pF, $edge"
-            dict set job timing $point $edge $pin [list $delay $transition]
         }
     }
     return $job
 }
 
-proc ::sab::char::check_trial {job pin edge first final settled where} {
+# Stops on an output that made less than its window or has not settled
+proc ::sab::char::check_trial {job pin first final settled where} {
     variable settle_share
     lassign [dict get $job levels $pin] highest_zero lowest_one
     set swing [expr {abs($final - $first)}]
+    set name "[dict get $job cell] at [dict get $job corner]: $where"
     if {$swing < $lowest_one - $highest_zero} {
-        error "[dict get $job cell] at [dict get $job corner]: $where swings\
-                [format %.4f $swing] V, less than its window"
+        error "$name swings [format %.4f $swing] V, less than its window"
     }
     if {abs($final - $settled) > $settle_share * $swing} {
-        error "[dict get $job cell] at [dict get $job corner]: $where ends\
-                [format %.4f [expr {abs($final - $settled)}]] V from its settled level"
+        error "$name ends [format %.4f [expr {abs($final - $settled)}]] V from its settled level"
     }
 }
 
-# Table of one figure on a grid, row by column, in ns
+# Table of one figure on a grid, row by column, ns
 proc ::sab::char::timing_table {job pin kind edge slews loads} {
     set which [expr {$kind eq "delay" ? 0 : 1}]
-    set on_rise [dict create]
-    foreach {output related output_edge} [output_edges [dict get $job spec] rise] {
-        dict set on_rise $output $output_edge
-    }
     set table [dict create]
     foreach slew $slews row [lsearch -all $slews *] {
         foreach load $loads column [lsearch -all $loads *] {
-            set point [point_key $slew $load]
-            # The trial named by the true leg's edge in which pin makes edge
-            set trial [expr {[dict get $on_rise $pin] eq $edge ? "rise" : "fall"}]
-            dict set table $row $column \
-                    [expr {[lindex [dict get $job timing $point $trial $pin] $which] * 1e9}]
+            set values [dict get $job timing [point_key $slew $load] $pin $edge]
+            dict set table $row $column [expr {[lindex $values $which] * 1e9}]
         }
     }
     return $table
@@ -209,27 +168,20 @@ proc ::sab::char::timing_table {job pin kind edge slews loads} {
 # Worst share of the allowance at the centres of a grid's cells
 proc ::sab::char::between_check {job slews loads} {
     set pairs {}
-    foreach output [dict get $job spec outputs] {
-        set pin [lindex $output 0]
+    set cells [grid_points [lrange [lsearch -all $slews *] 1 end] [lrange [lsearch -all $loads *] 1 end]]
+    foreach pin [lmap output [dict get $job spec outputs] {lindex $output 0}] {
         foreach kind {delay transition} {
             foreach edge {rise fall} {
                 set table [timing_table $job $pin $kind $edge $slews $loads]
-                set rows [lrange [lsearch -all $slews *] 1 end]
-                set columns [lrange [lsearch -all $loads *] 1 end]
-                foreach {centre_slew centre_load} [join [centres $slews $loads]] \
-                        {row column} [join [grid_points $rows $columns]] {
-                    set simulated [dict get [timing_table $job $pin $kind $edge \
-                            [list $centre_slew] [list $centre_load]] 0 0]
-                    set corners {}
-                    foreach r [list [expr {$row - 1}] $row] {
-                        foreach c [list [expr {$column - 1}] $column] {
-                            lappend corners [dict get $table $r $c]
-                        }
-                    }
-                    lappend pairs [list [between_share $simulated $corners] \
-                            [format "%s %s %s at %s ns, %s pF: %.4g ns simulated, %.4g ns interpolated" \
-                            $pin $kind $edge $centre_slew $centre_load $simulated \
-                            [expr {[tcl::mathop::+ {*}$corners] / 4.0}]]]
+                foreach centre [centres $slews $loads] cell $cells {
+                    lassign $centre slew load
+                    lassign $cell row column
+                    set simulated [dict get [timing_table $job $pin $kind $edge $slew $load] 0 0]
+                    set corners [lmap {r c} [list [expr {$row - 1}] [expr {$column - 1}] [expr {$row - 1}] \
+                            $column $row [expr {$column - 1}] $row $column] {dict get $table $r $c}]
+                    lappend pairs [list [between_share $simulated $corners] [format \
+                            "%s %s %s at %s ns, %s pF: %.4g ns simulated, %.4g ns interpolated" $pin $kind \
+                            $edge $slew $load $simulated [expr {[tcl::mathop::+ {*}$corners] / 4.0}]]]
                 }
             }
         }
@@ -238,32 +190,28 @@ proc ::sab::char::between_check {job slews loads} {
 }
 
 # The coarsest grid of the set whose centres pass, as {name slews loads
-# worst}; the densest grid that still fails stops the characterisation
+# worst}; the densest that still fails stops the characterisation
 proc ::sab::char::chosen_grid {job grids} {
     foreach grid $grids {
-        lassign $grid name slews loads
-        set worst [between_check $job $slews $loads]
+        set worst [between_check $job {*}[lrange $grid 1 2]]
         if {[lindex $worst 0] <= 1} {
-            return [list $name $slews $loads $worst]
+            return [concat $grid [list $worst]]
         }
     }
     error "[dict get $job cell] at [dict get $job corner]: the tables need more points, [lindex $worst 1]"
 }
 
 # ----------------------------------------------------------------------------
-# Energy, bias pins and capacitance
+# Energy and bias pins
 # ----------------------------------------------------------------------------
 
 proc ::sab::char::energy_folders {job} {
     variable energy_slews
     variable energy_loads
-    set folders {}
-    foreach slew $energy_slews index [lsearch -all $energy_slews *] {
-        set points [lmap load $energy_loads {list $slew $load}]
-        lappend folders [write_deck [file join [dict get $job work] energy-$index] \
-                [energy_deck $job $points] [dict get $job init]]
+    lmap slew $energy_slews index [lsearch -all $energy_slews *] {
+        write_deck [file join [dict get $job work] energy-$index] \
+                [energy_deck $job [lmap load $energy_loads {list $slew $load}]] [dict get $job init]
     }
-    return $folders
 }
 
 # Energy tables by the true leg's edge, and the input legs' capacitance at
@@ -271,23 +219,19 @@ proc ::sab::char::energy_folders {job} {
 proc ::sab::char::store_energy {job results} {
     variable energy_slews
     variable energy_loads
-    variable slews
-    variable loads
     set spec [dict get $job spec]
-    lassign [lindex [dict get $spec pairs] 0] true_leg false_leg
-    set switching [llength [dict get $spec outputs]]
     set merged [dict merge {*}$results]
     foreach slew $energy_slews row [lsearch -all $energy_slews *] {
         foreach load $energy_loads column [lsearch -all $energy_loads *] {
             foreach edge {rise fall} {
-                set values [dict get $merged "energy [point_key $slew $load] $edge"]
-                dict set job energy $edge $row $column [transition_energy \
-                        [lindex $values 0] [dict get $job vdd] [expr {$load * 1e-12}] $switching]
+                set charge [lindex [dict get $merged "energy [point_key $slew $load] $edge"] 0]
+                dict set job energy $edge $row $column [transition_energy $charge [dict get $job vdd] \
+                        [expr {$load * 1e-12}] [llength [dict get $spec outputs]]]
             }
         }
     }
-    set point [point_key [lindex $slews [dict get $job point_slew]] [lindex $loads 0]]
-    foreach leg [list $true_leg $false_leg] index {1 2} {
+    set point [point_key [lindex $::sab::char::slews [dict get $job point_slew]] [lindex $::sab::char::loads 0]]
+    foreach leg [lindex [dict get $spec pairs] 0] index {1 2} {
         lassign [dict get $job levels $leg] low high
         dict set job capacitance $leg [lmap edge {rise fall} {
             expr {abs([lindex [dict get $merged "energy $point $edge"] $index]) / ($high - $low)}
@@ -296,207 +240,35 @@ proc ::sab::char::store_energy {job results} {
     return $job
 }
 
-proc ::sab::char::bias_capacitance {results pin} {
-    set values {}
-    foreach name {up down} {
-        lassign [dict get $results "bias $pin $name"] capacitance change
-        if {abs($change) < 1e-4} {
-            error "$pin moved [format %.3g $change] V under its step"
-        }
-        lappend values $capacitance
-    }
-    expr {([lindex $values 0] + [lindex $values 1]) / 2.0}
-}
-
-# ----------------------------------------------------------------------------
-# Searches
-# ----------------------------------------------------------------------------
-
-variable ::sab::char::search_count 0
-
-# Swings of a list of points {rate load} in one deck.  Called inside a
-# search's coroutine, which yields the deck's folder to the driver and
-# resumes with its results.
-proc ::sab::char::swings {job points load_text cycles} {
-    variable search_count
-    set folder [file join [dict get $job work] search-[incr search_count]]
-    write_deck $folder [swing_deck $job $points $load_text $cycles] [dict get $job init]
-    set results [lindex [yield [list run $folder]] 0]
-    lmap index [lsearch -all $points *] {dict get $results "swing $index"}
-}
-
-# Swing at the rated rate for each capacitive load
-proc ::sab::char::swings_at_loads {job loads_farad} {
-    set text ""
-    foreach output [dict get $job spec outputs] {
-        append text "cload_[lindex $output 0] [lindex $output 0] 0 1f\n"
-    }
-    set rate [dict get $job spec rate_hz]
-    swings $job [lmap load $loads_farad {list $rate $load}] $text 3
-}
-
-# Swing at each rate, each output loaded by one input leg of the same cell
-# plus the wire of the datasheet load, or by the cell's rated load
-proc ::sab::char::swings_at_rates {job wire_farad rates} {
-    set spec [dict get $job spec]
-    set pairs [lindex [dict get $spec pairs] 0]
-    set outputs [lmap output [dict get $spec outputs] {lindex $output 0}]
-    if {[dict exists $spec rate_load_ff]} {
-        set text ""
-        foreach pin $outputs {
-            append text "crated_$pin $pin 0 [dict get $spec rate_load_ff]f\n"
-        }
-    } else {
-        # The load cell's outputs go to their own wires, so that its input
-        # sees a working stage
-        set nodes {}
-        foreach port [dict get $job ports] {
-            if {[set at [lsearch -exact $pairs $port]] >= 0} {
-                lappend nodes [lindex $outputs $at]
-            } elseif {$port in $outputs} {
-                lappend nodes load_$port
-            } else {
-                lappend nodes $port
-            }
-        }
-        set text "xload [join $nodes { }] [dict get $job cell]\n"
-        foreach pin $outputs {
-            append text "cwire_$pin $pin 0 $wire_farad\ncnext_$pin load_$pin 0 $wire_farad\n"
-        }
-    }
-    swings $job [lmap rate $rates {list $rate {}}] $text 5
-}
-
-# Single-ended swing of the pair's first output, V
-proc ::sab::char::output_swing {job} {
-    set pin [lindex [dict get $job spec outputs] 0 0]
-    expr {abs([dict get $job states true $pin] - [dict get $job states false $pin])}
-}
-
-# Time constant of an RC output whose differential swing just meets the
-# floor when toggled with a half period of half, s
-proc ::sab::char::limit_tau {job half} {
-    variable swing_floor
-    set share [expr {$swing_floor / (2.0 * [output_swing $job])}]
-    if {$share >= 1} {
-        error "[dict get $job cell] at [dict get $job corner] swings less than $swing_floor V even when settled"
-    }
-    expr {$half / (2.0 * 0.5 * log((1.0 + $share) / (1.0 - $share)))}
-}
-
-# Largest load whose transition at the datasheet slew stays within the
-# floor's time constant, read off the tables, pF
-proc ::sab::char::max_load_estimate {job} {
-    set limit [expr {log(4.0) * [limit_tau $job [expr {0.5 / [dict get $job spec rate_hz]}]] * 1e9}]
-    lassign [dict get $job grid] name slews loads
-    set row [lindex $::sab::char::slews [dict get $job point_slew]]
-    set previous_load 0
-    set previous 0
-    foreach load $loads {
-        set worst 0
-        foreach output [dict get $job spec outputs] {
-            foreach edge {rise fall} {
-                set worst [expr {max($worst, [dict get [timing_table $job [lindex $output 0] \
-                        transition $edge [list $row] [list $load]] 0 0])}]
-            }
-        }
-        if {$worst > $limit} {
-            return [expr {$previous_load + ($load - $previous_load) * ($limit - $previous) / ($worst - $previous)}]
-        }
-        set previous_load $load
-        set previous $worst
-    }
-    return [lindex $loads end]
-}
-
-# Highest rate at which the datasheet point's transition and delay still
-# leave the floor's swing, read off the tables, Hz
-proc ::sab::char::max_rate_estimate {job} {
-    set point [point_key [lindex $::sab::char::slews [dict get $job point_slew]] \
-            [lindex $::sab::char::loads [dict get $job point_load]]]
-    set worst_delay 0
-    set worst_transition 0
-    foreach output [dict get $job spec outputs] {
-        foreach edge {rise fall} {
-            lassign [dict get $job timing $point $edge [lindex $output 0]] delay transition
-            set worst_delay [expr {max($worst_delay, $delay)}]
-            set worst_transition [expr {max($worst_transition, $transition)}]
-        }
-    }
-    set tau [expr {$worst_transition / log(4.0)}]
-    set share [expr {$::sab::char::swing_floor / (2.0 * [output_swing $job])}]
-    expr {1.0 / (2.0 * (2.0 * $tau * 0.5 * log((1.0 + $share) / (1.0 - $share)) + $worst_delay))}
-}
-
-proc ::sab::char::search_load {job} {
-    variable loads
-    variable swing_floor
-    variable search_rounds
-    variable search_points
-    variable search_widenings
-    set estimate [expr {[max_load_estimate $job] * 1e-12}]
-    lassign [bracketed_search [list ::sab::char::swings_at_loads $job] $swing_floor \
-            [expr {0.8 * $estimate}] [expr {1.25 * $estimate}] [expr {[lindex $loads end] * 1e-12}] \
-            $search_rounds $search_points $search_widenings] max_load capped
-    list done [dict create max_capacitance [expr {floor($max_load * 1e15) / 1000.0}] \
-            load_capped $capped]
-}
-
-proc ::sab::char::search_rate {job} {
-    variable swing_floor
-    variable search_rounds
-    variable search_points
-    variable search_widenings
-    variable highest_rate
-    set estimate [max_rate_estimate $job]
-    lassign [bracketed_search [list ::sab::char::swings_at_rates $job 5e-15] $swing_floor \
-            [expr {0.8 * $estimate}] [expr {1.6 * $estimate}] $highest_rate \
-            $search_rounds $search_points $search_widenings] max_rate capped
-    list done [dict create max_rate_ghz [expr {floor($max_rate / 1e8) / 10.0}] rate_capped $capped]
-}
-
-# Every search of every job as a coroutine; each step runs the decks that
-# the searches yield, all at once
-proc ::sab::char::run_searches {jobs_name} {
-    upvar $jobs_name jobs
-    set pending [dict create]
-    set count 0
-    dict for {key job} $jobs {
-        if {[dict get $job spec kind] ne "logic"} {
+# Bias pins' capacitance, and a bias cell's standing power
+proc ::sab::char::store_bias {job results} {
+    set merged [dict merge {*}$results]
+    foreach pin [dict get $job spec bias] {
+        if {[dict get $job spec kind] eq "bias"} {
+            dict set job leakage [dict get $merged standing]
+            dict set job capacitance $pin [dict get $merged "admittance $pin"]
             continue
         }
-        foreach kind {load rate} {
-            set name ::sab::char::search_[incr count]
-            dict set pending $name [list $key [coroutine $name ::sab::char::search_$kind $job]]
-        }
-    }
-    while {[dict size $pending] > 0} {
-        set waiting [dict create]
-        dict for {name entry} $pending {
-            lassign $entry key state
-            lassign $state word value
-            if {$word eq "done"} {
-                dict set jobs $key [dict merge [dict get $jobs $key] $value]
-            } else {
-                dict set waiting $name [list $key $value]
+        set values {}
+        foreach name {up down} {
+            lassign [dict get $merged "bias $pin $name"] capacitance change
+            if {abs($change) < 1e-4} {
+                error "$pin moved [format %.3g $change] V under its step"
             }
+            lappend values $capacitance
         }
-        set folders [lmap entry [dict values $waiting] {lindex $entry 1}]
-        set results [run_decks $folders]
-        set pending [dict create]
-        foreach name [dict keys $waiting] result $results {
-            set key [lindex [dict get $waiting $name] 0]
-            dict set pending $name [list $key [$name [list $result]]]
-        }
+        dict set job capacitance $pin [expr {([lindex $values 0] + [lindex $values 1]) / 2.0}]
     }
+    return $job
 }
 
 # ----------------------------------------------------------------------------
-# Main
+# Jobs
 # ----------------------------------------------------------------------------
 
 proc ::sab::char::usage {} {
-    return "usage: char.tcl ?-j N? ?--config FILE? ?--corners LIST? ?--out DIR? ?--work DIR? ?--extracted DIR? ?--lef DIR? --point SLEW_NS,LOAD_PF ?--point-l2 LOAD_PF?"
+    return "usage: char.tcl ?-j N? ?--config FILE? ?--corners LIST? ?--out DIR? ?--work DIR?\
+            ?--extracted DIR? ?--lef DIR? --point SLEW_NS,LOAD_PF ?--point-l2 LOAD_PF?"
 }
 
 # Options, with the datasheet points as indices of the dense grid.  Every
@@ -506,67 +278,59 @@ proc ::sab::char::options {argv} {
     variable slews
     variable loads
     variable cells
-    set options [dict create config signoff/sab.toml corners {} out build/lib \
-            work build/char extracted build/extracted lef build/lef point {} point_l2 {}]
+    set options [dict create config signoff/sab.toml corners {} out build/lib work build/char \
+            extracted build/extracted lef build/lef point {} point-l2 {}]
     if {[llength $argv] % 2 != 0} {
         error [usage]
     }
     foreach {option value} $argv {
-        switch -- $option {
-            -j          { set workers $value }
-            --config    { dict set options config $value }
-            --corners   { dict set options corners [split $value ,] }
-            --out       { dict set options out $value }
-            --work      { dict set options work $value }
-            --extracted { dict set options extracted $value }
-            --lef       { dict set options lef $value }
-            --point     { dict set options point [split $value ,] }
-            --point-l2  { dict set options point_l2 $value }
-            default     { error [usage] }
+        if {$option eq "-j"} {
+            set workers $value
+        } elseif {[string match --* $option] && [dict exists $options [string range $option 2 end]]} {
+            dict set options [string range $option 2 end] $value
+        } else {
+            error [usage]
         }
     }
-    if {![string is integer -strict $workers] || $workers < 1
-            || [llength [dict get $options point]] != 2} {
+    lassign [split [dict get $options point] ,] slew load
+    if {![string is integer -strict $workers] || $workers < 1 || [llength [split [dict get $options point] ,]] != 2} {
         error [usage]
     }
     lassign [lindex [grid_set] 0] - coarse_slews coarse_loads
-    lassign [dict get $options point] slew load
     if {[lsearch -exact -real $coarse_slews $slew] < 0 || [lsearch -exact -real $coarse_loads $load] < 0} {
         error "the datasheet point $slew ns, $load pF is not on the index grid"
     }
     dict set options point_slew [lsearch -exact -real $slews $slew]
     dict set options point_load [lsearch -exact -real $loads $load]
-    set point_l2 [dict get $options point_l2]
+    set l2 [dict get $options point-l2]
     dict for {cell spec} $cells {
-        if {[dict exists $spec level] && [dict get $spec level] eq "L2"} {
-            if {$point_l2 eq "" || [lsearch -exact -real $coarse_loads $point_l2] < 0} {
-                error "$cell has an L2 output and needs --point-l2 on the index grid"
-            }
+        if {[dict exists $spec level] && [dict get $spec level] eq "L2"
+                && ($l2 eq "" || [lsearch -exact -real $coarse_loads $l2] < 0)} {
+            error "$cell has an L2 output and needs --point-l2 on the index grid"
         }
     }
-    if {$point_l2 ne ""} {
-        dict set options point_l2_load [lsearch -exact -real $loads $point_l2]
+    if {$l2 ne ""} {
+        dict set options point_l2_load [lsearch -exact -real $loads $l2]
     }
+    dict set options corners [split [dict get $options corners] ,]
     return $options
 }
 
 proc ::sab::char::make_job {options settings corner cell pdk_root init} {
     variable cells
-    set corner_settings [dict get $settings corners $corner]
-    set vdd [dict get $corner_settings vdd]
     if {![dict exists $settings cells $cell]} {
         error "the configuration has no \[\[cell\]\] $cell"
     }
+    set corner_settings [dict get $settings corners $corner]
     set cell_settings [dict get $settings cells $cell]
     set spec [dict get $cells $cell]
+    set vdd [dict get $corner_settings vdd]
     set levels [dict create]
     foreach pin [concat {*}[dict get $spec pairs] [lmap output [dict get $spec outputs] {lindex $output 0}]] {
         dict set levels $pin [pin_levels $cell_settings $pin $vdd]
     }
-    set fixture [expr {[dict exists $cell_settings fixture] ? [dict get $cell_settings fixture] : ""}]
-    if {[dict exists $spec fixture]} {
-        set fixture [dict get $spec fixture]
-    }
+    set fixture [dict merge {fixture ""} [dict filter $cell_settings key fixture] [dict filter $spec key fixture]]
+    set fixture [dict get $fixture fixture]
     set point_load [dict get $options point_load]
     if {[dict exists $spec level] && [dict get $spec level] eq "L2"} {
         set point_load [dict get $options point_l2_load]
@@ -576,49 +340,28 @@ proc ::sab::char::make_job {options settings corner cell pdk_root init} {
     file delete -force $work
     file mkdir $work
     dict create cell $cell corner $corner vdd $vdd spec $spec levels $levels \
-        ports [subckt_ports [file join $extracted $cell.spice] $cell] \
-        fixture $fixture header [header $pdk_root $corner $corner_settings] \
-        includes [includes $extracted $cell $fixture] init $init \
-        point_slew [dict get $options point_slew] point_load $point_load \
-        work $work lef [file join [dict get $options lef] $cell.lef] \
-        timing {} settings $corner_settings
+        ports [subckt_ports [file join $extracted $cell.spice] $cell] fixture $fixture \
+        header [header $pdk_root $corner $corner_settings] includes [includes $extracted $cell $fixture] \
+        init $init point_slew [dict get $options point_slew] point_load $point_load work $work \
+        lef [file join [dict get $options lef] $cell.lef] timing {}
 }
 
 # Runs the folders of every job at once and hands each job the results of
-# each kind of folder: folders is a dict from job key to kind to folders
+# each kind: folders is a dict from job key to kind to folders
 proc ::sab::char::run_stage {jobs_name folders} {
     upvar $jobs_name jobs
-    set all {}
+    set results [run_decks [concat {*}[lmap kinds [dict values $folders] {concat {*}[dict values $kinds]}]]]
     dict for {key kinds} $folders {
-        dict for {kind list} $kinds {
-            lappend all {*}$list
-        }
-    }
-    set results [run_decks $all]
-    dict for {key kinds} $folders {
-        set job [dict get $jobs $key]
         dict for {kind list} $kinds {
             set mine [lrange $results 0 [expr {[llength $list] - 1}]]
             set results [lrange $results [llength $list] end]
-            set job [store_$kind $job $mine]
+            dict set jobs $key [store_$kind [dict get $jobs $key] $mine]
         }
-        dict set jobs $key $job
     }
 }
 
-proc ::sab::char::store_bias {job results} {
-    set merged [dict merge {*}$results]
-    if {[dict get $job spec kind] eq "bias"} {
-        dict set job leakage [dict get $merged standing]
-        foreach pin [dict get $job spec bias] {
-            dict set job capacitance $pin [dict get $merged "admittance $pin"]
-        }
-    } else {
-        foreach pin [dict get $job spec bias] {
-            dict set job capacitance $pin [bias_capacitance $merged $pin]
-        }
-    }
-    return $job
+proc ::sab::char::elapsed {started} {
+    expr {([clock milliseconds] - $started) / 1000}
 }
 
 proc ::sab::char::main {argv} {
@@ -646,62 +389,58 @@ proc ::sab::char::main {argv} {
             dict set jobs "$corner $cell" [make_job $options $settings $corner $cell $pdk_root $init]
         }
     }
-    set logic [dict filter $jobs script {key job} {expr {[dict get $job spec kind] eq "logic"}}]
+    set logic [dict keys [dict filter $jobs script {key job} {expr {[dict get $job spec kind] eq "logic"}}]]
     lassign [grid_set] coarse dense
 
-    # Coarse grid with its centres, energy and bias pins, every job at once
+    # Coarse grid with its centres, energy and bias pins
     set folders [dict create]
     dict for {key job} $jobs {
+        set work [dict get $job work]
         if {[dict get $job spec kind] eq "bias"} {
-            dict set folders $key bias [lmap pin [dict get $job spec bias] {
-                write_deck [file join [dict get $job work] admittance-$pin] \
-                        [admittance_deck $job $pin [dict get $job spec capacitance_hz]] $init
-            }]
+            dict set folders $key bias [lmap pin [dict get $job spec bias] {write_deck $work/admittance-$pin \
+                    [admittance_deck $job $pin [dict get $job spec capacitance_hz]] $init}]
             continue
         }
-        lassign $coarse - slews loads
         dict set folders $key timing [timing_folders $job \
-                [concat [grid_points $slews $loads] [centres $slews $loads]]]
+                [concat [grid_points {*}[lrange $coarse 1 2]] [centres {*}[lrange $coarse 1 2]]]]
         dict set folders $key energy [energy_folders $job]
         dict set folders $key bias [lmap pin [dict get $job spec bias] {
-            write_deck [file join [dict get $job work] bias-$pin] [bias_deck $job $pin] $init
+            write_deck $work/bias-$pin [bias_deck $job $pin] $init
         }]
     }
     run_stage jobs $folders
-    puts "char: coarse grid of [dict size $logic] cell corners in [expr {([clock milliseconds] - $started) / 1000}] s"
+    puts "char: coarse grid of [llength $logic] cell corners in [elapsed $started] s"
 
     # Dense grid where the coarse one fails its centres
-    set timing {}
-    dict for {key job} [dict filter $jobs script {key job} {expr {[dict get $job spec kind] eq "logic"}}] {
-        lassign $coarse - slews loads
-        if {[lindex [between_check $job $slews $loads] 0] > 1} {
-            lassign $dense - slews loads
-            dict set timing $key timing [timing_folders $job \
-                    [concat [grid_points $slews $loads] [centres $slews $loads]]]
+    set folders [dict create]
+    foreach key $logic {
+        set worst [lindex [between_check [dict get $jobs $key] {*}[lrange $coarse 1 2]] 0]
+        if {$worst > 1} {
+            puts "char: [join $key { }]: the [lindex $coarse 0] centres reach [format %.2f $worst] of the allowance"
+            dict set folders $key timing [timing_folders [dict get $jobs $key] \
+                    [concat [grid_points {*}[lrange $dense 1 2]] [centres {*}[lrange $dense 1 2]]]]
         }
     }
-    run_stage jobs $timing
-    dict for {key job} $jobs {
-        if {[dict get $job spec kind] eq "logic"} {
-            dict set jobs $key grid [chosen_grid $job [list $coarse $dense]]
-            puts "char: [dict get $job cell] at [dict get $job corner] takes the [lindex [dict get $jobs $key grid] 0] grid"
-        }
+    run_stage jobs $folders
+    foreach key $logic {
+        dict set jobs $key grid [chosen_grid [dict get $jobs $key] [list $coarse $dense]]
+        puts "char: [join $key { }] takes the [lindex [dict get $jobs $key grid] 0] grid"
     }
 
     # Searches, from brackets read off the tables
     run_searches jobs
-    puts "char: searches done at [expr {([clock milliseconds] - $started) / 1000}] s"
+    puts "char: searches done at [elapsed $started] s"
 
     # Views
     foreach corner $corners {
-        set entries [dict values [dict filter $jobs key "$corner *"]]
         set path [file join [dict get $options out] sab_$corner.lib]
-        write_library $path $corner [dict get $settings corners $corner] $entries
+        write_library $path $corner [dict get $settings corners $corner] \
+                [dict values [dict filter $jobs key "$corner *"]]
         puts "char: wrote $path"
     }
     write_figures [file join [dict get $options out] sab_char.txt] $jobs
-    write_cost [file join [dict get $options out] sab_char_cost.txt] $jobs $corners
-    puts "char: done in [expr {([clock milliseconds] - $started) / 1000}] s"
+    write_cost [file join [dict get $options out] sab_char_cost.txt] $jobs
+    puts "char: done in [elapsed $started] s"
 }
 
 # ----------------------------------------------------------------------------
@@ -711,8 +450,6 @@ proc ::sab::char::main {argv} {
 # Figures for the datasheet that Liberty does not hold, with the delay
 # and transition at the datasheet point
 proc ::sab::char::write_figures {path jobs} {
-    variable slews
-    variable loads
     set channel [open $path w]
     puts $channel "# Generated by char/char.tcl; do not edit."
     dict for {key job} $jobs {
@@ -724,27 +461,28 @@ proc ::sab::char::write_figures {path jobs} {
             puts $channel "$prefix.leakage_uw = [format %.1f [expr {[dict get $job leakage] * 1e6}]]"
             continue
         }
-        set slew [lindex $slews [dict get $job point_slew]]
-        set load [lindex $loads [dict get $job point_load]]
-        puts $channel "$prefix.grid = [lindex [dict get $job grid] 0]"
+        set slew [lindex $::sab::char::slews [dict get $job point_slew]]
+        set load [lindex $::sab::char::loads [dict get $job point_load]]
+        lassign [dict get $job grid] name - - worst
+        puts $channel "$prefix.grid = $name"
         puts $channel "$prefix.point_slew_ps = [format %g [expr {$slew * 1e3}]]"
         puts $channel "$prefix.point_load_ff = [format %g [expr {$load * 1e3}]]"
-        foreach output [dict get $job spec outputs] {
-            set pin [lindex $output 0]
+        foreach pin [lmap output [dict get $job spec outputs] {lindex $output 0}] {
             foreach kind {delay transition} {
                 foreach edge {rise fall} {
-                    set value [dict get [timing_table $job $pin $kind $edge [list $slew] [list $load]] 0 0]
+                    set value [dict get [timing_table $job $pin $kind $edge $slew $load] 0 0]
                     puts $channel "$prefix.$pin.${kind}_${edge}_ps = [format %.2f [expr {$value * 1e3}]]"
                 }
             }
         }
-        lassign [dict get $job grid] - - - worst
         puts $channel "$prefix.between_worst_share = [format %.3f [lindex $worst 0]]"
         puts $channel "# [lindex $worst 1]"
         puts $channel "$prefix.max_capacitance_ff = [format %g [expr {[dict get $job max_capacitance] * 1e3}]]"
-        puts $channel "$prefix.max_capacitance_at_search_bound = [dict get $job load_capped]"
-        puts $channel "$prefix.max_rate_ghz = [dict get $job max_rate_ghz]"
-        puts $channel "$prefix.max_rate_at_search_bound = [dict get $job rate_capped]"
+        foreach name {load_capped max_rate_ghz rate_capped} label {
+            max_capacitance_at_search_bound max_rate_ghz max_rate_at_search_bound
+        } {
+            puts $channel "$prefix.$label = [dict get $job $name]"
+        }
     }
     close $channel
 }
@@ -755,33 +493,27 @@ proc ::sab::char::own_cpu {} {
     expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}
 }
 
-# CPU seconds of every cell and corner, with sab_bias_ref's share spread
-# over the logic cells of its corner
-proc ::sab::char::write_cost {path jobs corners} {
+# CPU seconds of every cell and corner, and in all
+proc ::sab::char::write_cost {path jobs} {
     set channel [open $path w]
     puts $channel "# Generated by char/char.tcl; CPU seconds, user plus system"
     puts $channel [format "%-6s %-16s %5s %10s %10s %10s" corner cell runs ngspice reading total]
-    set total 0.0
-    set logic_count 0
+    set main [own_cpu]
+    set total $main
+    set logic 0
     dict for {key job} $jobs {
         lassign [cost_under [dict get $job work]] simulating reading runs
-        set sum [expr {$simulating + $reading}]
-        set total [expr {$total + $sum}]
-        if {[dict get $job spec kind] eq "logic"} {
-            incr logic_count
-        }
-        puts $channel [format "%-6s %-16s %5d %10.1f %10.1f %10.1f" {*}$key $runs $simulating $reading $sum]
+        set total [expr {$total + $simulating + $reading}]
+        incr logic [expr {[dict get $job spec kind] eq "logic"}]
+        puts $channel [format "%-6s %-16s %5d %10.1f %10.1f %10.1f" {*}$key $runs $simulating \
+                $reading [expr {$simulating + $reading}]]
     }
-    set main [own_cpu]
-    set total [expr {$total + $main}]
-    puts $channel [format "%-23s %5s %10s %10s %10.1f" "main process" "" "" "" $main]
-    puts $channel [format "%-23s %5s %10s %10s %10.1f" total "" "" "" $total]
-    if {$logic_count > 0} {
-        puts $channel [format "per logic cell and corner, all shares included: %.1f s" \
-                [expr {$total / $logic_count}]]
-    }
+    puts $channel [format "%-23s %38.1f" "main process" $main]
+    puts $channel [format "%-23s %38.1f" total $total]
+    set share [expr {$logic > 0 ? $total / $logic : 0}]
+    puts $channel [format "per logic cell and corner, all shares included: %.1f s" $share]
     close $channel
-    puts "char: [format %.1f $total] CPU seconds in all, [format %.1f [expr {$logic_count ? $total / $logic_count : 0}]] a logic cell and corner; see $path"
+    puts "char: [format %.1f $total] CPU seconds in all, [format %.1f $share] a logic cell and corner; see $path"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -9,30 +9,26 @@ namespace eval ::sab::char {
     # Thresholds, shares of a swing
     variable thresholds {0.2 0.5 0.8}
 
-    # Output resistance that sets the energy window, ohm.  It bounds the
-    # buffer's loads and the follower's slewing sink at 0.8 mA.
+    # Output resistance that sets the windows, ohm.  It bounds the buffer's
+    # loads and the follower's slewing sink at 0.8 mA.
     variable drive_ohm 400
 
     # Edges of one load follow each other in one transient, 100 ns apart,
     # because every operating point takes gmin stepping at 125 C.  By then
     # the HBTs' self-heating has settled: at ss an edge 100 ns after the
-    # last lies within 0.003 ps of one from its operating point, and 1 ps
-    # off after 30 ns.  The steps are left to the truncation error with
-    # trtol = 1, which kept every delay and transition within 1 % or 0.1 ps
-    # of 1 ps steps.
+    # last lay within 0.003 ps of one from its own operating point, and
+    # 0.7 ps off after 30 ns.  Steps are left to the truncation error with
+    # trtol = 1 and breakpoints that cut each input ramp in four; every tt
+    # entry then lay within 1 % or 0.1 ps of trials of their own with 200
+    # steps an edge.
     variable edge_spacing 100e-9
     variable longest_step 10e-9
-
-    # Breakpoints along each input ramp
-    variable ramp_pieces 4
-
-    # ngspice's alter takes about a thousand values at most
-    variable pwl_values 800
+    variable ramp_pieces  4
 
     # Timing window after the input edge, which ends once the outputs have
-    # settled to within e^-6 of the swing.  The HBTs' self-heating moves
-    # the follower's level on by about 1 mV over the next tens of
-    # nanoseconds, which is left out, as the arcs check leaves it out.
+    # settled to within e^-6 of the swing.  The follower's self-heating
+    # moves its level on by about 1 mV over the next tens of nanoseconds,
+    # which the window leaves out.
     variable settle_taus  6
     variable settle_extra 25e-12
 
@@ -174,16 +170,19 @@ proc ::sab::char::point_key {slew_ns load_pf} {
     format "%.6g %.6g" $slew_ns $load_pf
 }
 
-# Edge of each output when the true leg makes edge
+# Related leg and edge of each output when the true leg makes edge
 proc ::sab::char::output_edges {spec edge} {
     set true_leg [lindex [dict get $spec pairs] 0 0]
-    set other [expr {$edge eq "rise" ? "fall" : "rise"}]
-    set edges {}
+    set edges [dict create]
     foreach output [dict get $spec outputs] {
         lassign $output pin related
-        lappend edges $pin $related [expr {$related eq $true_leg ? $edge : $other}]
+        dict set edges $pin [list $related [expr {$related eq $true_leg ? $edge : [opposite $edge]}]]
     }
     return $edges
+}
+
+proc ::sab::char::opposite {edge} {
+    expr {$edge eq "rise" ? "fall" : "rise"}
 }
 
 # Source and load lines that every trial deck alters
@@ -196,21 +195,6 @@ proc ::sab::char::trial_sources {job} {
         append text "cload_[lindex $output 0] [lindex $output 0] 0 1f\n"
     }
     return $text
-}
-
-# Slews of each load split into transients whose sources alter can take,
-# as a flat list of load and slews
-proc ::sab::char::chains {by_load} {
-    variable ramp_pieces
-    variable pwl_values
-    set most [expr {max(1, $pwl_values / (4 * ($ramp_pieces + 1)))}]
-    set chains {}
-    dict for {load_pf slews} $by_load {
-        for {set first 0} {$first < [llength $slews]} {incr first $most} {
-            lappend chains $load_pf [lrange $slews $first [expr {$first + $most - 1}]]
-        }
-    }
-    return $chains
 }
 
 # One transient for a load: for each slew the true leg rises and then
@@ -312,10 +296,11 @@ proc ::sab::char::timing_deck {job points} {
     foreach point $points {
         dict lappend by_load [lindex $point 1] [lindex $point 0]
     }
-    foreach {load_pf slews} [chains $by_load] {
+    dict for {load_pf slews} $by_load {
         lassign [edge_chain $job $load_pf $slews] chain_text edges
         append text $chain_text
-        foreach {pin related pin_rise} [output_edges $spec rise] {
+        dict for {pin entry} [output_edges $spec rise] {
+            lassign $entry related pin_rise
             lassign [dict get $job levels $related] low high
             set input_middle [expr {$low + $middle * ($high - $low)}]
             set related_rise [expr {$related eq $true_leg ? "rise" : "fall"}]
@@ -346,10 +331,6 @@ proc ::sab::char::timing_deck {job points} {
     list $text $keys
 }
 
-proc ::sab::char::opposite {edge} {
-    expr {$edge eq "rise" ? "fall" : "rise"}
-}
-
 # Charge that VCC and each input leg deliver over an edge, less their
 # currents at the end of a window in which the filters have settled too
 proc ::sab::char::energy_deck {job points} {
@@ -365,7 +346,7 @@ proc ::sab::char::energy_deck {job points} {
     foreach point $points {
         dict lappend by_load [lindex $point 1] [lindex $point 0]
     }
-    foreach {load_pf slews} [chains $by_load] {
+    dict for {load_pf slews} $by_load {
         lassign [edge_chain $job $load_pf $slews] chain_text edges
         append text $chain_text
         foreach edge $edges {

@@ -1,5 +1,5 @@
 # ============================================================================
-# liberty_tables.py    Dumps Liberty units, pins and delay tables for Tcl
+# liberty_tables.py    Liberty tables and Verilog delays for Tcl
 # ============================================================================
 
 import math
@@ -11,189 +11,221 @@ from liberty.parser import parse_multi_liberty
 from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import EscapedString, WithUnit
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NUMBER     = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NAME       = r"[A-Za-z_][A-Za-z0-9_$]*"
+DIRECTION  = r"\b(?:input|output|inout)\b"
+PORTS      = re.compile(rf"({DIRECTION})\s+(?:wire\s+)?({NAME}(?:\s*,\s*(?!{DIRECTION}){NAME})*)")
+TIMESCALE  = r"(1|10|100)\s*(s|ms|us|ns|ps|fs)\b"
 TIME_UNITS = {"1ps": (1, -12), "10ps": (10, -12), "100ps": (100, -12), "1ns": (1, -9)}
-EXPONENTS = {"m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
-VARIABLES = ("input_net_transition", "total_output_net_capacitance")
-DELAYS = ("cell_rise", "cell_fall")
+EXPONENTS  = {"": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+VARIABLES  = ("input_net_transition", "total_output_net_capacitance")
+DELAYS     = ("cell_rise", "cell_fall")
+STRAYS     = {'"': "a string is not closed", "/*": "a comment is not closed"}
 
+# Model faults carry their own place, Liberty faults name the file
+def need(condition, reason):
+    if not condition:
+        sys.exit(reason)
 
-def fail(reason):
-    sys.exit(f"{sys.argv[1]}: {reason}")
+def check(condition, reason, line=0):
+    need(condition, f"{LIB}{f':{line}' if line else ''}: {reason}")
 
+def read(path):
+    try:
+        with open(path, encoding="utf-8") as file:
+            return file.read()
+    except (OSError, UnicodeDecodeError):
+        sys.exit(f"cannot read {path}")
 
 def text(value):
     if isinstance(value, WithUnit):
         return f"{value.value:g}{value.unit}"
     return value.value if isinstance(value, EscapedString) else str(value)
 
-
-def number(value, where):
-    value = text(value).strip()
-    if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-        fail(f"{where}: '{value}' is not a number")
-    return float(value)
-
+# Powers of ten stay integers until the last step, so 1ns to 1ps is exactly 1000
+def ratio(unit, target):
+    return float(unit[0]) * 10 ** max(unit[1] - target[1], 0) / (10 ** max(target[1] - unit[1], 0) * float(target[0]))
 
 def simple(group, where):
     found = {}
-    for attribute in group.attributes:
-        if not isinstance(attribute.value, list):
-            if attribute.name in found:
-                fail(f"{where} has {attribute.name} twice")
-            found[attribute.name] = text(attribute.value)
+    for attribute in (a for a in group.attributes if not isinstance(a.value, list)):
+        check(attribute.name not in found, f"{where} has {attribute.name} twice")
+        found[attribute.name] = text(attribute.value)
     return found
 
-
-# Rows of numbers of a complex attribute, none when it is absent
 def rows(group, name, where):
     found = [a.value for a in group.attributes if a.name == name and isinstance(a.value, list)]
-    if len(found) > 1:
-        fail(f"{where} has {len(found)} {name} attributes")
-    strings = [text(row).replace("\\\n", "") for row in (found[0] if found else [])]
-    return [[number(field, f"{where}, {name}") for field in row.split(",")] for row in strings]
-
+    check(len(found) < 2, f"{where} has {len(found)} {name} attributes")
+    fields = [[field.strip() for field in text(row).replace("\\\n", "").split(",")] for row in sum(found, [])]
+    for field in (field for row in fields for field in row):
+        check(NUMBER.fullmatch(field) and math.isfinite(float(field)), f"{where}, {name}: '{field}' is not a number")
+    return [[float(field) for field in row] for row in fields]
 
 # Own index_1 and index_2 of a table take precedence over its template's
 def table(group, templates, where):
     where = f"{group.group_name} of {where}"
     template = templates.get(text(group.args[0]) if group.args else "")
-    if template is None:
-        fail(f"{where} names no lu_table_template of the library")
-    if tuple(simple(template, where).get(f"variable_{n}") for n in (1, 2)) != VARIABLES:
-        fail(f"the template of {where} does not have the variables {', '.join(VARIABLES)}")
-
-    index_1 = rows(group, "index_1", where) or rows(template, "index_1", where)
-    index_2 = rows(group, "index_2", where) or rows(template, "index_2", where)
+    check(template is not None, f"{where} names no lu_table_template of the library")
+    check(tuple(simple(template, where).get(f"variable_{n}") for n in (1, 2)) == VARIABLES,
+          f"the template of {where} does not have the variables {', '.join(VARIABLES)}")
+    index_1, index_2 = [rows(group, name, where) or rows(template, name, where) for name in ("index_1", "index_2")]
     values = rows(group, "values", where)
-    if len(index_1) != 1 or len(index_2) != 1:
-        fail(f"{where} has no index_1 or index_2 of one string")
-    if len(values) != len(index_1[0]):
-        fail(f"{where} has {len(values)} rows, but index_1 has {len(index_1[0])} values")
-    for row, entries in enumerate(values):
-        if len(entries) != len(index_2[0]):
-            fail(f"{where} has {len(entries)} values in row {row},"
-                 f" but index_2 has {len(index_2[0])}")
+    check(len(index_1) == len(index_2) == 1, f"{where} has no index_1 or index_2 of one string")
+    check(len(values) == len(index_1[0]), f"{where} has {len(values)} rows, but index_1 has {len(index_1[0])} values")
+    for at, row in enumerate(values):
+        check(len(row) == len(index_2[0]),
+              f"{where} has {len(row)} values in row {at}, but index_2 has {len(index_2[0])}")
     return {"index_1": index_1[0], "index_2": index_2[0], "values": values}
 
+# ----------------------------------------------------------------------------
+# Verilog models
+# ----------------------------------------------------------------------------
+# Place of the row and column and the entry there, copied, never interpolated
+def entry(cell, arc, name):
+    place = f"{name} of {cell} ({arc['related']} => {arc['pin']})"
+    need(name in arc["tables"], f"{LIB} has no {place}")
+    lut, found = arc["tables"][name], []
+    for index, option, unit, scale in zip(("index_1", "index_2"), ("slew", "load"), ("ns", "pF"), SCALES):
+        grid, point = [value * scale for value in lut[index]], float(POINT[option])
+        at = [n for n, value in enumerate(grid) if abs(value - point) <= 1e-9 * max(abs(value), point)]
+        need(at, f"--{option} {POINT[option]} {unit} is not a value of {index} of {place} in {LIB}:"
+             f" {', '.join(map(str, grid))} {unit}. Table entries are copied, never interpolated.")
+        found += [grid[at[0]], at[0]]
+    return "index_1 %.10g ns (row %d), index_2 %.10g pF (column %d)" % tuple(found), lut["values"][found[1]][found[3]]
 
-def cell_tables(cell, templates):
-    name = text(cell.args[0])
-    pins, arcs = {}, []
-    for pin in cell.get_groups("pin"):
-        names = [text(arg) for arg in pin.args]
-        where = f"{name} pin {', '.join(names)}"
-        for pin_name in names:
-            if pin_name in pins:
-                fail(f"{name} has pin {pin_name} twice")
-            pins[pin_name] = simple(pin, where)
+# Path, note and new text in hex of a model, the text empty when the model stays
+def model(path):
+    source = read(path)
+    code = re.sub(r"/\*(?:[^*]|\*+[^*/])*\*+/|//[^\n]*", " ", source)
+    modules = list(re.finditer(rf"\bmodule\s+({NAME})", code))
+    need(len(modules) == 1, f"{path} holds {len(modules)} modules, not one")
+    cell = modules[0][1]
+    need(cell in cells, f"{path} models {cell}, which {LIB} does not hold")
+    arcs = cells[cell]["arcs"]
+    if not arcs:
+        return [path, f"{path}: {cell} has no timing arcs in {LIB}, model left as it is", ""]
 
-        for timing in pin.get_groups("timing"):
-            attributes = simple(timing, f"timing of {where}")
-            related_pins = attributes.get("related_pin", "").split()
-            delays = [group for group in timing.groups if group.group_name in DELAYS]
-            tables = {group.group_name: table(group, templates, where) for group in delays}
-            if not related_pins or len(tables) != len(delays):
-                fail(f"timing of {where} has no related_pin or a table twice")
-            for related in related_pins:
-                for pin_name in names:
-                    if any((arc["related"], arc["pin"]) == (related, pin_name) for arc in arcs):
-                        fail(f"{name} has a second timing group for ({related} => {pin_name})")
-                    arcs.append({"related": related, "pin": pin_name, "tables": tables,
-                                 "timing_type": attributes.get("timing_type", "combinational")})
+    # Timescale in force at the module, whose precision sets the decimals
+    scales = re.findall(rf"`timescale\s+{TIMESCALE}\s*/\s*{TIMESCALE}", code[:modules[0].start()])
+    need(scales, f"{path} has no `timescale before module {cell}")
+    scale, step = [(multiplier, EXPONENTS[unit[:-1]]) for multiplier, unit in (scales[-1][:2], scales[-1][2:])]
+    need(ratio(scale, step) >= 1, f"{path} has a `timescale precision coarser than its unit")
+    factor, decimals = ratio(units["time"], scale), round(math.log10(ratio(scale, step)))
 
-    leakage = [simple(group, f"leakage_power of {name}")
-               for group in cell.get_groups("leakage_power")]
-    return {"pins": pins, "leakage": leakage, "arcs": arcs}
+    # A port list stops at the next direction keyword, so (input A, output Y) is read right
+    directions = {port.strip(): direction for direction, ports in PORTS.findall(code) for port in ports.split(",")}
+    for arc in arcs:
+        label = f"({arc['related']} => {arc['pin']}) of {cell} in {LIB}"
+        need(arc["timing_type"] == "combinational",
+             f"the arc {label} has timing_type {arc['timing_type']}, and only combinational arcs go into a model")
+        for role, port in (("input", arc["related"]), ("output", arc["pin"])):
+            need(directions.get(port) in (role, "inout"), f"{path} has no {role} port {port} for the arc {label}")
 
+    # Comment lines right above the specify block are replaced with it, which
+    # drops a placeholder note and keeps a second run from stacking comments
+    lines = source.split("\n")
+    starts = [at for at, line in enumerate(lines) if re.fullmatch(r"\s*specify\s*(//.*)?", line)]
+    ends = [at for at, line in enumerate(lines) if re.match(r"\s*endspecify\b", line)]
+    need(starts, f"{path} has no specify block for the {len(arcs)} arcs of {cell} in {LIB}")
+    need(len(starts) == len(ends) == 1 and ends[0] >= starts[0],
+         f"{path} has {len(starts)} specify and {len(ends)} endspecify lines, not one block")
+    first, indent = starts[0], re.match(r"\s*", lines[starts[0]])[0]
+    while first > 0 and re.match(r"\s*//", lines[first - 1]):
+        first -= 1
 
-# Each unit as {multiplier exponent}, so that Tcl converts units exactly
-def units(library):
-    top = simple(library, "the library")
-    if top.get("time_unit") not in TIME_UNITS:
-        fail(f"time_unit '{top.get('time_unit')}' is not one of"
-             f" {', '.join(TIME_UNITS)}")
-    found = {"time": TIME_UNITS[top["time_unit"]]}
+    # Verilog reads (rise, fall) as the output's rising and falling delays
+    widths = [max(len(arc[key]) for arc in arcs) for key in ("related", "pin")]
+    block, paths = [f"{indent}// Generated by char/verilog_delays.tcl from {LIB}, do not edit"], []
+    for arc in arcs:
+        (rise_place, rise), (fall_place, fall) = [entry(cell, arc, name) for name in DELAYS]
+        label = f"{indent}// ({arc['related']} => {arc['pin']}):"
+        tables = ["cell_rise and cell_fall"] if rise_place == fall_place else DELAYS
+        block += [f"{label} {name} at {place}" for name, place in zip(tables, (rise_place, fall_place))]
+        paths.append(f"{indent}  ({arc['related']:<{widths[0]}} => {arc['pin'] + ')':<{widths[1] + 1}}"
+                     f" = ({rise * factor:.{decimals}f}, {fall * factor:.{decimals}f});")
+    lines[first:ends[0] + 1] = block + [f"{indent}specify", *paths, f"{indent}endspecify"]
+    updated = "\n".join(lines)
+    changed = updated != source
+    return [path, f"{path}: delays {'written' if changed else 'unchanged'}", updated.encode().hex() if changed else ""]
 
-    load = [a.value for a in library.attributes if a.name == "capacitive_load_unit"]
-    load = " ".join(map(text, load[0])).lower() if len(load) == 1 else ""
-    if not re.fullmatch(r"\d+\.?\d* [pf]f", load) or float(load.split()[0]) == 0:
-        fail("there is no capacitive_load_unit of a number of pf or ff")
-    found["capacitance"] = (load.split()[0], EXPONENTS[load[-2]])
-
-    if "leakage_power_unit" in top:
-        power = re.fullmatch(r"(1|10|100)([munp])W", top["leakage_power_unit"])
-        if not power:
-            fail(f"leakage_power_unit '{top['leakage_power_unit']}' is not understood")
-        found["power"] = (power[1], EXPONENTS[power[2]])
-    return found
-
-
+# ----------------------------------------------------------------------------
+# Reading and output
+# ----------------------------------------------------------------------------
 def tcl(value):
     if isinstance(value, dict):
         value = [item for pair in value.items() for item in pair]
     if isinstance(value, (list, tuple)):
         return "{" + " ".join(map(tcl, value)) + "}"
     value = repr(value) if isinstance(value, float) else str(value)
-    if re.search(r"[{}\\]", value):
-        fail(f"'{value}' holds a brace or a backslash")
+    check(not re.search(r"[{}\\]", value), f"'{value}' holds a brace or a backslash")
     return value if re.fullmatch(r"[\w.+-]+", value) else "{" + value + "}"
 
+need(len(sys.argv) == 2 or len(sys.argv) > 4, "usage: liberty_tables.py LIBERTY [SLEW_NS LOAD_PF MODEL.v ...]")
+LIB, POINT = sys.argv[1], dict(zip(("slew", "load"), sys.argv[2:4]))
+for (option, value), unit in zip(POINT.items(), ("ns", "pF")):
+    need(NUMBER.fullmatch(value) and 0 < float(value) < math.inf, f"--{option} must be a positive number of {unit}")
+source = read(LIB)
 
-def parse(path):
-    try:
-        with open(path) as file:
-            source = file.read()
-    except (OSError, UnicodeDecodeError):
-        fail("cannot be read")
+# The reader takes # and // as line comments and lets an unclosed comment or string run to the end of
+# the file, so these are refused first. Python's float() would read 1_0 as 10.
+blank = re.sub(r'"[^"]*"|/\*.*?\*/', lambda match: re.sub(r"[^\n]", " ", match[0]), source, flags=re.S)
+check(blank.strip(), "the file holds no Liberty")
+stray = re.search(r'"|/\*|#|//|(?<![\w.])[-+]?\d[\d.]*_', blank)
+if stray:
+    check(False, STRAYS.get(stray[0], f"'{stray[0]}' is neither Liberty nor a number"),
+          blank.count("\n", 0, stray.start()) + 1)
 
-    # The reader takes # and // as line comments and lets an unclosed
-    # comment or string run to the end of the file, so these are refused
-    # first. Python's float() would read 1_0 as 10.
-    blank = re.sub(r'"[^"]*"|/\*.*?\*/', lambda match: re.sub(r"[^\n]", " ", match[0]),
-                   source, flags=re.S)
-    if not blank.strip():
-        fail("the file holds no Liberty")
-    stray = re.search(r'"|/\*|#|//|(?<![\w.])[-+]?\d[\d.]*_', blank)
-    if stray:
-        line = blank.count("\n", 0, stray.start()) + 1
-        reasons = {'"': "a string is not closed", "/*": "a comment is not closed"}
-        reason = reasons.get(stray[0], f"'{stray[0]}' is neither Liberty nor a number")
-        sys.exit(f"{path}:{line}: {reason}")
+# Warnings of the reader are raised, so a table read in part fails
+warnings.simplefilter("error")
+try:
+    groups = parse_multi_liberty(source)
+except Exception as error:
+    cause, line = getattr(error, "e", error), getattr(error, "line_num", -1) + 1
+    if isinstance(cause, UnexpectedEndOfFile) or getattr(cause, "actual", "") is None:
+        cause = "the file ends inside a group or statement, so the braces are unbalanced"
+    elif isinstance(cause, UnexpectedToken):
+        cause = f"found '{''.join(cause.actual)}' where {''.join(cause.expected)} is expected"
+    check(False, cause, line)
+names = [group.group_name for group in groups]
+check(names == ["library"], f"the top-level groups are {', '.join(names)}, not one library")
+library = groups[0]
+templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
+cells = {}
+for cell in library.get_groups("cell"):
+    check(cell.args and text(cell.args[0]) not in cells, "a cell has no name or comes twice")
+    name, pins, arcs = text(cell.args[0]), {}, {}
+    for pin_group in cell.get_groups("pin"):
+        pin_names = [text(arg) for arg in pin_group.args]
+        where = f"{name} pin {', '.join(pin_names)}"
+        for pin in pin_names:
+            check(pin not in pins, f"{name} has pin {pin} twice")
+            pins[pin] = simple(pin_group, where)
+        for timing in pin_group.get_groups("timing"):
+            attributes = simple(timing, f"timing of {where}")
+            delays = [group for group in timing.groups if group.group_name in DELAYS]
+            tables = {group.group_name: table(group, templates, where) for group in delays}
+            related_pins = attributes.get("related_pin", "").split()
+            check(related_pins and len(tables) == len(delays), f"timing of {where} has no related_pin or a table twice")
+            for related, pin in [(related, pin) for related in related_pins for pin in pin_names]:
+                check((related, pin) not in arcs, f"{name} has a second timing group for ({related} => {pin})")
+                arcs[related, pin] = {"related": related, "pin": pin, "tables": tables,
+                                      "timing_type": attributes.get("timing_type", "combinational")}
+    leakage = [simple(group, f"leakage_power of {name}") for group in cell.get_groups("leakage_power")]
+    cells[name] = {"pins": pins, "leakage": leakage, "arcs": list(arcs.values())}
 
-    with warnings.catch_warnings():
-        warnings.simplefilter("error")
-        try:
-            groups = parse_multi_liberty(source)
-        except Exception as error:
-            cause = getattr(error, "e", error)
-            where = f"{path}:{error.line_num + 1}" if hasattr(error, "line_num") else path
-            if isinstance(cause, UnexpectedEndOfFile) or getattr(cause, "actual", "") is None:
-                sys.exit(f"{where}: the file ends inside a group or statement,"
-                         " so the braces are unbalanced")
-            if isinstance(cause, UnexpectedToken):
-                sys.exit(f"{where}: found '{''.join(cause.actual)}'"
-                         f" where {''.join(cause.expected)} is expected")
-            sys.exit(f"{where}: {cause}")
-    names = [group.group_name for group in groups]
-    if names != ["library"]:
-        fail(f"the top-level groups are {', '.join(names)}, not one library")
-    return groups[0]
+# Each unit as {multiplier exponent}, so that Tcl converts units exactly
+top = simple(library, "the library")
+check(top.get("time_unit") in TIME_UNITS, f"time_unit '{top.get('time_unit')}' is not one of {', '.join(TIME_UNITS)}")
+load = [a.value for a in library.attributes if a.name == "capacitive_load_unit"]
+load = " ".join(map(text, load[0])).lower() if len(load) == 1 else ""
+check(re.fullmatch(r"\d+\.?\d* [pf]f", load) and float(load[:-3]),
+      "there is no capacitive_load_unit of a number of pf or ff")
+units = {"time": TIME_UNITS[top["time_unit"]], "capacitance": (load[:-3], EXPONENTS[load[-2]])}
+if "leakage_power_unit" in top:
+    power = re.fullmatch(r"(1|10|100)([munp])W", top["leakage_power_unit"])
+    check(power, f"leakage_power_unit '{top['leakage_power_unit']}' is not understood")
+    units["power"] = (power[1], EXPONENTS[power[2]])
 
-
-def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: liberty_tables.py LIBERTY")
-    library = parse(sys.argv[1])
-    templates = {text(group.args[0]): group
-                 for group in library.get_groups("lu_table_template") if group.args}
-    cells = {}
-    for cell in library.get_groups("cell"):
-        if not cell.args or text(cell.args[0]) in cells:
-            fail("a cell has no name or comes twice")
-        cells[text(cell.args[0])] = cell_tables(cell, templates)
-    print(f"units {tcl(units(library))} cells {tcl(cells)}")
-
-
-if __name__ == "__main__":
-    main()
+SCALES = [ratio(units["time"], (1, -9)), ratio(units["capacitance"], (1, -12))]
+models = [field for path in sys.argv[4:] for field in model(path)]
+print(f"units {tcl(units)} cells {tcl(cells)} models {tcl(models)}")

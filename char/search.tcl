@@ -89,3 +89,181 @@ proc ::sab::char::bracketed_search {evaluate floor low high cap rounds count wid
     }
     list [narrow $evaluate $floor $low $at_low $high $at_high $rounds $count] 0
 }
+
+# ----------------------------------------------------------------------------
+# Searches of the characteriser
+# ----------------------------------------------------------------------------
+
+namespace eval ::sab::char {
+    # Swing that max_capacitance and the highest rate must keep, V
+    variable swing_floor 0.5
+
+    # Rounds, points a round and widenings, fixed so that the figures do not
+    # depend on the number of workers.  Two rounds of three close a bracket
+    # of 0.8 to 1.25 times the estimate to about 1 % of it.
+    variable search_rounds    2
+    variable search_points    3
+    variable search_widenings 4
+    variable highest_rate     40e9
+    variable search_count     0
+}
+
+# Swings of a list of points {rate load} in one deck.  Called inside a
+# search's coroutine, which yields the deck's folder to the driver and
+# resumes with its results.
+proc ::sab::char::swings {job points load_text cycles} {
+    variable search_count
+    set folder [file join [dict get $job work] search-[incr search_count]]
+    write_deck $folder [swing_deck $job $points $load_text $cycles] [dict get $job init]
+    set results [lindex [yield [list run $folder]] 0]
+    lmap index [lsearch -all $points *] {dict get $results "swing $index"}
+}
+
+# Swing at the rated rate for each capacitive load
+proc ::sab::char::swings_at_loads {job loads_farad} {
+    set text ""
+    foreach output [dict get $job spec outputs] {
+        append text "cload_[lindex $output 0] [lindex $output 0] 0 1f\n"
+    }
+    set rate [dict get $job spec rate_hz]
+    swings $job [lmap load $loads_farad {list $rate $load}] $text 3
+}
+
+# Swing at each rate, each output loaded by one input leg of the same cell
+# plus the wire of the datasheet load, or by the cell's rated load
+proc ::sab::char::swings_at_rates {job wire_farad rates} {
+    set spec [dict get $job spec]
+    set pair [lindex [dict get $spec pairs] 0]
+    set outputs [lmap output [dict get $spec outputs] {lindex $output 0}]
+    set text ""
+    if {[dict exists $spec rate_load_ff]} {
+        foreach pin $outputs {
+            append text "crated_$pin $pin 0 [dict get $spec rate_load_ff]f\n"
+        }
+    } else {
+        # The load cell's outputs drive wires of their own, so that its
+        # input sees a working stage
+        set nodes [lmap port [dict get $job ports] {
+            if {[set at [lsearch -exact $pair $port]] >= 0} {
+                lindex $outputs $at
+            } elseif {$port in $outputs} {
+                string cat load_ $port
+            } else {
+                set port
+            }
+        }]
+        append text "xload [join $nodes { }] [dict get $job cell]\n"
+        foreach pin $outputs {
+            append text "cwire_$pin $pin 0 $wire_farad\ncnext_$pin load_$pin 0 $wire_farad\n"
+        }
+    }
+    swings $job [lmap rate $rates {list $rate {}}] $text 5
+}
+
+proc ::sab::char::atanh {x} {
+    expr {0.5 * log((1.0 + $x) / (1.0 - $x))}
+}
+
+# Share of the settled differential swing that the floor asks for
+proc ::sab::char::floor_share {job} {
+    variable swing_floor
+    set pin [lindex [dict get $job spec outputs] 0 0]
+    set share [expr {$swing_floor / (2.0 * abs([dict get $job states true $pin]
+            - [dict get $job states false $pin]))}]
+    if {$share >= 1} {
+        error "[dict get $job cell] at [dict get $job corner] swings less than $swing_floor V even when settled"
+    }
+    return $share
+}
+
+# Worst delay or transition over the outputs and their edges at a point, ns
+proc ::sab::char::worst_at {job kind slew load} {
+    set worst 0
+    foreach output [dict get $job spec outputs] {
+        foreach edge {rise fall} {
+            set worst [expr {max($worst, [dict get [timing_table $job [lindex $output 0] $kind $edge \
+                    [list $slew] [list $load]] 0 0])}]
+        }
+    }
+    return $worst
+}
+
+# Largest load, pF, whose transition at the datasheet slew stays within the
+# time constant at which an RC output toggled at the rated rate just keeps
+# the floor
+proc ::sab::char::max_load_estimate {job} {
+    set limit [expr {log(4.0) * 0.25e9 / [dict get $job spec rate_hz] / [atanh [floor_share $job]]}]
+    set slew [lindex $::sab::char::slews [dict get $job point_slew]]
+    set previous_load 0
+    set previous 0
+    foreach load [lindex [dict get $job grid] 2] {
+        set worst [worst_at $job transition $slew $load]
+        if {$worst > $limit} {
+            return [expr {$previous_load + ($load - $previous_load) * ($limit - $previous) / ($worst - $previous)}]
+        }
+        set previous_load $load
+        set previous $worst
+    }
+    return $load
+}
+
+# Highest rate, Hz, at which the datasheet point's transition and delay
+# still leave the floor's swing
+proc ::sab::char::max_rate_estimate {job} {
+    set slew [lindex $::sab::char::slews [dict get $job point_slew]]
+    set load [lindex $::sab::char::loads [dict get $job point_load]]
+    set tau [expr {[worst_at $job transition $slew $load] / log(4.0)}]
+    expr {0.5e9 / (2.0 * $tau * [atanh [floor_share $job]] + [worst_at $job delay $slew $load])}
+}
+
+# One search of a job, from a bracket read off its tables
+proc ::sab::char::search {job kind} {
+    variable swing_floor
+    variable search_rounds
+    variable search_points
+    variable search_widenings
+    variable highest_rate
+    if {$kind eq "load"} {
+        set estimate [expr {[max_load_estimate $job] * 1e-12}]
+        lassign [bracketed_search [list ::sab::char::swings_at_loads $job] $swing_floor \
+                [expr {0.8 * $estimate}] [expr {1.25 * $estimate}] [expr {[lindex $::sab::char::loads end] * 1e-12}] \
+                $search_rounds $search_points $search_widenings] found capped
+        return [list done [dict create max_capacitance [expr {floor($found * 1e15) / 1000.0}] load_capped $capped]]
+    }
+    set estimate [max_rate_estimate $job]
+    lassign [bracketed_search [list ::sab::char::swings_at_rates $job 5e-15] $swing_floor \
+            [expr {0.8 * $estimate}] [expr {1.6 * $estimate}] $highest_rate \
+            $search_rounds $search_points $search_widenings] found capped
+    list done [dict create max_rate_ghz [expr {floor($found / 1e8) / 10.0}] rate_capped $capped]
+}
+
+# Every search of every logic job as a coroutine; each step runs the decks
+# that the searches yield, all at once
+proc ::sab::char::run_searches {jobs_name} {
+    upvar $jobs_name jobs
+    set pending [dict create]
+    dict for {key job} $jobs {
+        if {[dict get $job spec kind] eq "logic"} {
+            foreach kind {load rate} {
+                set name ::sab::char::search_[dict size $pending]
+                dict set pending $name [list $key [coroutine $name ::sab::char::search $job $kind]]
+            }
+        }
+    }
+    while {[dict size $pending] > 0} {
+        set waiting [dict create]
+        dict for {name entry} $pending {
+            lassign $entry key state
+            if {[lindex $state 0] eq "done"} {
+                dict set jobs $key [dict merge [dict get $jobs $key] [lindex $state 1]]
+            } else {
+                dict set waiting $name [list $key [lindex $state 1]]
+            }
+        }
+        set results [run_decks [lmap entry [dict values $waiting] {lindex $entry 1}]]
+        set pending [dict create]
+        foreach name [dict keys $waiting] result $results {
+            dict set pending $name [list [lindex [dict get $waiting $name] 0] [$name [list $result]]]
+        }
+    }
+}

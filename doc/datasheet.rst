@@ -107,7 +107,7 @@ load is never used.
        50 fF on each L2 leg
 
 The 15 fF of the datasheet point covers one sab_cml_buf_x1 input plus 5 fF at every corner, the
-heaviest being 14.65 fF at ss.
+heaviest being 14.85 fF at ss.
 
 4. Summary
 ==========
@@ -138,8 +138,8 @@ highest rate from the search of ``make lib`` at the rated load.
    * - sab_ef_x2
      - 599.9 mV (ss)
      - 1597.7 to 1604.9 uA, both sinks
-     - 5.92 ps (ss, fall, 50 fF)
-     - 23.9 GHz (ss, sf, 50 fF)
+     - 5.93 ps (ss, fall, 50 fF)
+     - 23.8 GHz (ss, sf, 50 fF)
      - 1.64 % and 26.3 uA (sf)
      - 1016.06 um2
    * - sab_bias_ref
@@ -207,19 +207,19 @@ rated load of section 3.
    * - tt
      - 5.78 ps
      - 6.22 ps
-     - 12.33 ps
-     - 7.24 ps
+     - 12.30 ps
+     - 7.23 ps
      - 27.2 GHz
    * - ss
      - 6.98 ps
      - 7.37 ps
-     - 13.69 ps
-     - 8.50 ps
+     - 13.68 ps
+     - 8.51 ps
      - 25.4 GHz
    * - sf
      - 6.10 ps
      - 6.67 ps
-     - 12.52 ps
+     - 12.51 ps
      - 7.44 ps
      - 21.4 GHz
 
@@ -245,23 +245,23 @@ charge of the switching pair. The standing power is the same in either input sta
      - Standing power
      - max_capacitance
    * - tt
-     - 8.13 fF
-     - 8.20 fF
-     - 10.16 fF
+     - 8.17 fF
+     - 8.24 fF
+     - 10.12 fF
      - 2012.8 uW
      - 564 fF
    * - ss
-     - 9.57 fF
-     - 9.65 fF
-     - 11.14 fF
-     - 1902.1 uW
+     - 9.77 fF
+     - 9.85 fF
+     - 11.08 fF
+     - 1902.0 uW
      - 600 fF
    * - sf
-     - 9.06 fF
-     - 9.14 fF
-     - 11.15 fF
+     - 9.26 fF
+     - 9.34 fF
+     - 11.08 fF
      - 1907.1 uW
-     - 490 fF
+     - 492 fF
 
 max_capacitance is the largest load on each leg at which the cell still swings 500 mV at 1 GHz.
 The internal power in Liberty is negative and equal to minus CV2/2 at the full VCC for each
@@ -342,7 +342,7 @@ Each end keeps 11 mV of the window: the 1 at tt and the 0 at ss.
 ----------
 
 The figures below are the Liberty entries of ``make lib`` at the datasheet point (12 ps input
-transition, 50 fF on each leg). A_N to Y_N differs from A to Y by 0.02 ps at most. The highest
+transition, 50 fF on each leg). A_N to Y_N differs from A to Y by 0.01 ps at most. The highest
 rate is the largest input rate at which Y - Y_N still swings 500 mV with 50 fF on each leg.
 
 .. list-table::
@@ -355,26 +355,27 @@ rate is the largest input rate at which Y - Y_N still swings 500 mV with 50 fF o
      - Transition, falling
      - Highest rate at 500 mV
    * - tt
-     - 2.42 ps
-     - 4.94 ps
-     - 12.09 ps
-     - 14.65 ps
+     - 2.44 ps
+     - 4.95 ps
+     - 12.12 ps
+     - 14.69 ps
      - 25.7 GHz
    * - ss
-     - 3.13 ps
-     - 5.92 ps
-     - 12.23 ps
-     - 15.60 ps
-     - 23.9 GHz
+     - 3.15 ps
+     - 5.93 ps
+     - 12.25 ps
+     - 15.64 ps
+     - 23.8 GHz
    * - sf
-     - 3.13 ps
+     - 3.15 ps
      - 5.92 ps
-     - 12.21 ps
-     - 15.58 ps
-     - 23.9 GHz
+     - 12.24 ps
+     - 15.62 ps
+     - 23.8 GHz
 
 A rising output follows its input through the follower, while a falling one is discharged by
-the sink, so the fall is slower. The Verilog model carries the tt delays of 2.420 and 4.940 ps.
+the sink, so the fall is slower. The Verilog model carries the tt delays of A to Y (2.440 and
+4.950 ps) and A_N to Y_N (2.430 and 4.950 ps).
 
 6.4 Pins and power
 ------------------
@@ -393,21 +394,21 @@ characterisation searches loads up to the 1 pF end of its tables, and sab_ef_x2 
      - Standing power
      - max_capacitance
    * - tt
-     - 4.73 fF
-     - 4.73 fF
-     - 19.22 fF
+     - 4.69 fF
+     - 4.69 fF
+     - 19.12 fF
      - 4012.4 uW
      - 1000 fF
    * - ss
-     - 5.44 fF
-     - 5.44 fF
-     - 21.13 fF
+     - 5.40 fF
+     - 5.40 fF
+     - 21.04 fF
      - 3794.8 uW
      - 1000 fF
    * - sf
-     - 5.36 fF
-     - 5.35 fF
-     - 21.01 fF
+     - 5.31 fF
+     - 5.31 fF
+     - 20.90 fF
      - 3803.5 uW
      - 1000 fF
 

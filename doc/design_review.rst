@@ -332,17 +332,59 @@ come from ``make lib`` and the test suite char_sim at tt.
        loop and its admittance falls with frequency (18.6 fF at 100 MHz, 3.6 fF at 1 GHz in an
        AC sweep). IREF is stated from its admittance at the rated 1 GHz.
      - Tests char_sim-7.1 against a current-driven admittance at 1 GHz, char_sim-7.2 against
-       a 1 mV sine at 1 GHz in the time domain (9 % lower), and measure-7.8 to measure-7.13 on
-       synthetic steps with and without 3 mS.
+       a 1 mV sine at 1 GHz in the time domain (9 % lower), and wave-2.1 to wave-2.4 on known
+       circuits with and without 3 mS.
    * - 23
      - With 7 input transitions and 9 loads, the falling edge of sab_ef_x2 lay up to 1.64
        times the allowance of 5 % or 2 ps off the tables' interpolation between points, along
        the line where the edge turns from following the input to slewing the load.
      - moderate
-     - 13 transitions and 16 loads, about 1.5 apart, for every cell.
-     - The characteriser's own check at every midpoint: 0.66 of the allowance at most (tt).
+     - Each cell takes the coarsest grid of a stated set (7 by 9, or 13 by 17 with the points
+       halfway between) whose cell centres pass the check. sab_ef_x2 takes 13 by 17.
+     - The characteriser's own check at every cell centre, in ``make lib``: sab_ef_x2 at 2.34
+       of the allowance on 7 by 9 and 0.87 on 13 by 17 (tt); grid-2.1 to grid-2.6.
 
-6. Not examined
+6. Findings of the third round
+==============================
+
+The third round of the plan's review raised the findings below. Their figures are the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - Behind a drawn buffer the follower's 1 sits 866.5 mV below VCC at tt, outside the L2
+       window, because every input is driven at exactly VCC.
+     - serious
+     - Inputs driven as a real L1 output, and the L2 window derived from the L1 window. Not
+       built yet.
+     - Pending row plan:drive:l1_output.
+   * - 25
+     - Two ringed latch layouts abutted under one boundary break the ring and template checks.
+     - serious
+     - The latch's core is one procedure that the divider calls twice. Not built yet.
+     - The divider's pending rows.
+   * - 26
+     - The kept SPICE and Verilog readers accept what the level check must refuse.
+     - serious
+     - A thin front end of the project's own around KLayout and Yosys. Not built yet.
+     - Pending row plan:check:levels_readers.
+   * - 27
+     - The characteriser cost about 5 CPU-minutes for each logic cell and corner, so the full
+       release's CI would not fit 48 minutes on two cores.
+     - moderate
+     - Delay and transition by ``meas`` in windows that end once the outputs have settled, the
+       edges of a load in one transient, a grid for each cell, a 3 by 3 energy table, and
+       searches from a bracket read off the tables.
+     - The cost report of ``make lib`` and the CI stage times, both in the CI budget document.
+
+7. Not examined
 ===============
 
 No review examined the routed block's power grid beyond a small placement, or the CI time

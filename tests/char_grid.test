@@ -36,15 +36,15 @@ proc synthetic_job {moves} {
     foreach point $points {
         set key [::sab::char::point_key {*}$point]
         set value [smooth {*}$point]
-        foreach edge {rise fall} {
-            foreach pin {Y Y_N} {
-                dict set job timing $key $edge $pin [list $value $value]
+        foreach pin {Y Y_N} {
+            foreach edge {rise fall} {
+                dict set job timing $key $pin $edge [list $value $value]
             }
         }
     }
     foreach {key ns} $moves {
-        lassign [dict get $job timing $key rise Y] delay transition
-        dict set job timing $key rise Y [list [expr {$delay + $ns * 1e-9}] $transition]
+        lassign [dict get $job timing $key Y rise] delay transition
+        dict set job timing $key Y rise [list [expr {$delay + $ns * 1e-9}] $transition]
     }
     return $job
 }
@@ -131,19 +131,19 @@ test grid-2.6 {the worse of two centres is named, worse last} -body {
 set trial_job [dict create cell sab_cml_buf_x1 corner tt levels {Y {2.2 2.45}}]
 
 test grid-3.1 {a swing just wider than the window passes} -body {
-    ::sab::char::check_trial $trial_job Y rise 2.1999 2.45 2.45 here
+    ::sab::char::check_trial $trial_job Y 2.1999 2.45 2.45 here
 } -result {}
 
 test grid-3.2 {a swing just short of the window stops} -body {
-    ::sab::char::check_trial $trial_job Y rise 2.2001 2.45 2.45 here
+    ::sab::char::check_trial $trial_job Y 2.2001 2.45 2.45 here
 } -returnCodes error -result {sab_cml_buf_x1 at tt: here swings 0.2499 V, less than its window}
 
 test grid-3.3 {an end just within 1 % of the swing of its settled level passes} -body {
-    ::sab::char::check_trial $trial_job Y rise 2.15 2.4471 2.45 here
+    ::sab::char::check_trial $trial_job Y 2.15 2.4471 2.45 here
 } -result {}
 
 test grid-3.4 {an end just past 1 % of the swing from its settled level stops} -body {
-    ::sab::char::check_trial $trial_job Y rise 2.15 2.4469 2.45 here
+    ::sab::char::check_trial $trial_job Y 2.15 2.4469 2.45 here
 } -returnCodes error -result {sab_cml_buf_x1 at tt: here ends 0.0031 V from its settled level}
 
 # ----------------------------------------------------------------------------
@@ -189,10 +189,10 @@ proc estimate_job {y_factor y_n_factor} {
             grid [list 7x9 $::coarse_slews $::coarse_loads]]
     foreach load $::coarse_loads {
         set key [::sab::char::point_key 0.012 $load]
-        foreach edge {rise fall} {
-            foreach pin {Y Y_N} factor [list $y_factor $y_n_factor] {
+        foreach pin {Y Y_N} factor [list $y_factor $y_n_factor] {
+            foreach edge {rise fall} {
                 set transition [expr {$factor * $load * 1e-9}]
-                dict set job timing $key $edge $pin [list [expr {$transition / 2}] $transition]
+                dict set job timing $key $pin $edge [list [expr {$transition / 2}] $transition]
             }
         }
     }

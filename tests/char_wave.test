@@ -1,5 +1,5 @@
 # ============================================================================
-# char_wave.test    Delays from meas against the waveform of the same run
+# char_wave.test    ngspice measures against waveforms and known circuits
 # ============================================================================
 
 package require tcltest 2
@@ -151,6 +151,46 @@ test wave-1.5 {a 2 ps shift is told apart} -body {
     agree [list buffer [expr {$rise_meas + 2.0}] $rise_wave follower \
             [expr {$follower_meas - 2.0}] $follower_wave]
 } -result {buffer follower}
+
+# ----------------------------------------------------------------------------
+# Bias pin capacitance on known circuits
+# ----------------------------------------------------------------------------
+
+# A pin that holds a capacitor and a conductance to VEE, fed through the
+# step from a 1 V source.  The conductance is that of IREF, 3 mS.
+proc pin_capacitance {farad siemens {feed "vfeed VB VEE 1"}} {
+    set cell known_pin
+    set body ".subckt $cell VB VCC VEE\ncpin VB VEE $farad\n"
+    if {$siemens > 0} {
+        append body "rpin VB VEE [expr {1.0 / $siemens}]\n"
+    }
+    append body ".ends\n"
+    set job [dict create cell $cell corner tt vdd 2.5 ports {VB VCC VEE} header "" \
+            includes $body fixture $feed init "" levels {} \
+            spec {kind logic pairs {} outputs {} bias {VB}}]
+    set folder [::sab::char::write_deck [file join $::work known [incr ::known]] \
+            [::sab::char::bias_deck $job VB] ""]
+    set ::sab::char::workers 1
+    set results [::sab::char::run_decks [list $folder]]
+    dict get [::sab::char::store_bias $job $results] capacitance VB
+}
+
+test wave-2.1 {a pure capacitance reads its value} -body {
+    expr {abs([pin_capacitance 10e-15 0] / 10e-15 - 1) < 0.01}
+} -result 1
+
+test wave-2.2 {a conductive pin reads its capacitance alone} -body {
+    expr {abs([pin_capacitance 10e-15 3e-3] / 10e-15 - 1) < 0.01}
+} -result 1
+
+test wave-2.3 {twice the capacitance reads twice} -body {
+    expr {abs([pin_capacitance 20e-15 3e-3] / [pin_capacitance 10e-15 3e-3] - 2) < 0.02}
+} -result 1
+
+# 1 uF behind 1 kohm moves about 20 nV in the 2 ns of the step
+test wave-2.4 {a pin that does not move fails} -body {
+    pin_capacitance 1e-6 0 "vfeed feed VEE 1\nrfeed feed VB 1k"
+} -returnCodes error -match glob -result {VB moved * V under its step}
 
 # ----------------------------------------------------------------------------
 # Clean up

@@ -45,7 +45,7 @@ The stages of the build are listed below.
 | cells | builds every cell: GDS in build/gds, LEF in build/lef |
 | lef | the LEF views only |
 | extract | builds the cells and writes build/extracted/NAME.spice with `signoff extract` |
-| lib | characterises the extracted cells into build/lib/sab_CORNER.lib |
+| lib | characterises the extracted cells into build/lib/sab_CORNER.lib, with the CPU cost of each cell and corner in build/lib/sab_char_cost.txt |
 | views | copies the built LEF and Liberty views to the committed lef/ and lib/ |
 | verilog | writes the Verilog models' specify delays from the committed tt Liberty |
 | check | the library's own template and ring checks on the built cells |
@@ -111,27 +111,54 @@ cmim, on the schematic (`signoff sim signoff/sab.toml sab_ef_x2 --schematic`).
 
 ## 6. Characterisation
 
-`char/char.tcl` characterises each cell on the netlist that `signoff extract` writes, at
-each corner of the specification, and writes `build/lib/sab_tt.lib`, `sab_ss.lib` and
-`sab_sf.lib`. It reads the corners, the `levels` and the VB fixture from `signoff/sab.toml`, so
-the cell is driven and loaded exactly as the sign-off checks drive it. Each ngspice run has
-one thread and a folder of its own under build/char, and `make lib JOBS=N` sets the number of
-runs at once.
+`char/char.tcl` characterises each cell on the netlist that `signoff extract` writes, at each
+corner of the specification, and writes `build/lib/sab_tt.lib`, `sab_ss.lib` and `sab_sf.lib`
+with `build/lib/sab_char.txt`, all from one table model in memory. It reads the corners, the
+`levels` and the VB fixture from `signoff/sab.toml`, so the cell is driven and loaded exactly as
+the sign-off checks drive it. Each ngspice run has one thread and a folder of its own under
+build/char, and `make lib JOBS=N` sets the number of runs at once. The worker that runs a deck
+also reads its results, so the main process only gathers them.
 
-The tables span 13 input transitions of 4 to 500 ps and 16 loads of 2 fF to 1 pF, about 1.5
-apart. A coarser grid left the follower's falling edge more than 5 % off its interpolation
-between points, because the edge turns from following the input to slewing the load along a
-line across the grid. Both legs of a pair switch together with straight edges between the L1
-levels. Delay is taken from the
-input's 50 % point between its levels to the output's 50 % point of its own swing, and
-transition from 20 to 80 % of that swing. The other figures are defined as below.
+Delay and transition are measured by ngspice's `meas` and no waveform is written. All edges of
+one load share a transient, 100 ns apart, because every operating point at 125 C takes gmin
+stepping (about 0.1 CPU-second), and by then the HBTs' self-heating has settled: an edge 100 ns
+after the last lay within 0.003 ps of one from its own operating point. Each edge is measured in
+a window that ends once the outputs have settled to within e^-6 of the swing, with the
+thresholds taken from the output's level before the edge and at the end of the window. Both
+legs of a pair switch together with straight edges between the L1 levels. Delay is taken from
+the input's 50 % point between its levels to the output's 50 % point of its own swing, and
+transition from 20 to 80 % of that swing.
+
+Each cell takes the coarsest grid of a stated set whose interpolation holds, checked at the
+centre of every cell of the grid against the arcs check's allowance of 5 % or 2 ps. The set is
+given below.
+
+| Grid | Input transitions, ns | Loads, pF |
+|---|---|---|
+| 7x9 | 0.004 0.012 0.027 0.06 0.13 0.28 0.5 | 0.002 0.007 0.015 0.03 0.05 0.1 0.22 0.5 1.0 |
+| 13x17 | the 7x9 values and the halfway points between them | the 7x9 values and the halfway points between them |
+
+The centres of the 7x9 cells are points of the 13x17 grid, so a cell that needs the denser grid
+has already paid for part of it. A 13x17 grid whose centres still fail stops the
+characterisation. sab_cml_buf_x1 takes 7x9 at every corner. sab_ef_x2 takes 13x17, because its
+falling edge turns from following the input to slewing the load along a line across the grid
+(2.35 of the allowance at 7x9 at tt, 0.87 at 13x17).
+
+The energy table is 3 by 3 (0.004, 0.012 and 0.5 ns; 2 fF, 50 fF and 1 pF), from longer runs in
+which the filters settle too. For a constant-current cell the energy by the check's definition is
+linear in the load and barely moves with the input transition, and the arcs check passes its
+energy items at every corner on this table. The searches for max_capacitance and the highest
+rate start from a bracket read off the tables, widen it where it proves wrong, and close it in
+two rounds of three points to about 1 %. `make lib` writes `build/lib/sab_char_cost.txt`, which
+is not committed, with the CPU seconds of every run and reading step for each cell and corner.
+The other figures are defined as below.
 
 | Figure | Definition |
 |---|---|
-| capacitance of A, A_N | charge delivered by the input's source over the whole edge, less its standing current, over the 300 mV swing |
+| capacitance of A, A_N | charge delivered by the input's source over the edge, less its standing current, over the 300 mV swing, at 12 ps and 2 fF |
 | capacitance of VB | charge through a 10 mV step in series with the fixture's VB, beyond the current that the pin's conductance carries, over 2 ns and the pin's change, mean of a step up and a step down |
 | capacitance of IREF | imaginary part of the pin's admittance at 1 GHz over 2 pi times 1 GHz, with 800 uA fed from ground and VB open |
-| leakage_power | VCC times the settled VCC current in each input state |
+| leakage_power | VCC times the VCC current at the operating point of each input state |
 | internal_power | VCC times the charge that VCC delivers over the edge, less the standing current, less CV2/2 at the full VCC for each switching output, shared between the two outputs |
 | max_capacitance | the largest load on each leg at which Y - Y_N still swings 500 mV peak to peak at 1 GHz with 20 ps input edges, at most the 1 pF end of the tables |
 
@@ -153,3 +180,5 @@ The committed views in lib/ are copies made by `make views`, and the `[[rebuilt]
 `signoff` compares them with a fresh characterisation. The specify delays of each Verilog
 model are the tt table entries at a 12 ps input transition and a 15 fF load, or 50 fF for the
 L2 outputs of sab_ef_x2, the datasheet points in the Makefile, and `make verilog` writes them.
+It reads the committed Liberty with the PyPI package `liberty-parser` in a child process, which
+fails on any warning, and it fails on a model whose cell the Liberty does not hold.
