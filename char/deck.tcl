@@ -197,6 +197,15 @@ proc ::sab::char::trial_sources {job} {
     return $text
 }
 
+# Slews of each load, from points {slew load}
+proc ::sab::char::by_load {points} {
+    set loads [dict create]
+    foreach point $points {
+        dict lappend loads [lindex $point 1] [lindex $point 0]
+    }
+    return $loads
+}
+
 # One transient for a load: for each slew the true leg rises and then
 # falls, each edge a straight ramp of the 20-80 % transition given.
 # Returns the control lines and the edges as {slew edge start next}, next
@@ -292,11 +301,7 @@ proc ::sab::char::timing_deck {job points} {
     append text [trial_sources $job] "$options\n.control\n"
     lassign [state_levels $job] ops keys
     append text $ops
-    set by_load [dict create]
-    foreach point $points {
-        dict lappend by_load [lindex $point 1] [lindex $point 0]
-    }
-    dict for {load_pf slews} $by_load {
+    dict for {load_pf slews} [by_load $points] {
         lassign [edge_chain $job $load_pf $slews] chain_text edges
         append text $chain_text
         dict for {pin entry} [output_edges $spec rise] {
@@ -342,11 +347,7 @@ proc ::sab::char::energy_deck {job points} {
     set text [deck_head $job energy]
     append text [trial_sources $job] "$options\n.control\n"
     set keys {}
-    set by_load [dict create]
-    foreach point $points {
-        dict lappend by_load [lindex $point 1] [lindex $point 0]
-    }
-    dict for {load_pf slews} $by_load {
+    dict for {load_pf slews} [by_load $points] {
         lassign [edge_chain $job $load_pf $slews] chain_text edges
         append text $chain_text
         foreach edge $edges {

@@ -142,7 +142,7 @@ The centres of the 7x9 cells are points of the 13x17 grid, so a cell that needs 
 has already paid for part of it. A 13x17 grid whose centres still fail stops the
 characterisation. sab_cml_buf_x1 takes 7x9 at every corner. sab_ef_x2 takes 13x17, because its
 falling edge turns from following the input to slewing the load along a line across the grid
-(2.35 of the allowance at 7x9 at tt, 0.87 at 13x17).
+(2.34 of the allowance at 7x9 at tt, 0.87 at 13x17, in `make lib`).
 
 The energy table is 3 by 3 (0.004, 0.012 and 0.5 ns; 2 fF, 50 fF and 1 pF), from longer runs in
 which the filters settle too. For a constant-current cell the energy by the check's definition is
