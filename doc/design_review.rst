@@ -382,7 +382,8 @@ The third round of the plan's review raised the findings below. Their figures ar
      - Delay and transition by ``meas`` in windows that end once the outputs have settled, the
        edges of a load in one transient, a grid for each cell, a 3 by 3 energy table, and
        searches from a bracket read off the tables.
-     - The cost report of ``make lib`` and the CI stage times, both in the CI budget document.
+     - The cost report of ``make lib`` and the CI stage times, both in "sable-pair CI and
+       characterisation cost", sections 2 and 3.
 
 7. Not examined
 ===============
