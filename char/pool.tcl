@@ -86,7 +86,11 @@ proc ::sab::char::end_deck {channel folder} {
     fconfigure $channel -blocking 1
     set failed [catch {close $channel}]
     incr pool_state(running) -1
-    record_cost $folder
+
+    # An error here would be lost in the event loop and leave vwait hanging
+    if {[catch {record_cost $folder} message]} {
+        lappend pool_state(failures) $message
+    }
     if {$failed} {
         set problem [log_problem [file join $folder run.log]]
         if {$problem eq "" && [file exists [file join $folder read.log]]} {

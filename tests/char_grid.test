@@ -266,6 +266,18 @@ test grid-6.3 {a CPU file that holds no times fails} -setup {
     ::sab::char::record_cost $folder
 } -returnCodes error -match glob -result {*ngspice.cpu holds no CPU times: 'Command terminated by signal 9'}
 
+test grid-6.5 {a garbled CPU file fails the pool rather than hanging it} -setup {
+    set ::sab::char::simulator [file join $root tests cases fake_ngspice]
+    set ::sab::char::timer [file join $root tests cases garbled_time]
+    set folder [::sab::char::write_deck [file join $work pool garbled_time] \
+            [list "* stand-in\n" [list "swing 0" 1]] ""]
+} -body {
+    ::sab::char::run_decks [list $folder]
+} -cleanup {
+    set ::sab::char::simulator ngspice
+    set ::sab::char::timer /usr/bin/time
+} -returnCodes error -match glob -result {ngspice failed: *ngspice.cpu holds no CPU times: 'no times'*}
+
 test grid-6.4 {a stand-in that gives no results fails the pool} -setup {
     set ::sab::char::simulator true
     set folder [::sab::char::write_deck [file join $work pool silent] \
