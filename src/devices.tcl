@@ -6,10 +6,10 @@ namespace eval ::sab::devices {
     variable npn_loaded [dict create]
     variable generated_cells [dict create]
 
-    # npn13G2 from the kit's PCell, one entry for each Nx: its Magic cell
-    # name as src/npn_pcell.py writes it, the sites of its column, the
-    # PCell's origin (the first emitter) from the device centre, and the
-    # terminals about that centre, in um
+    # Terminals are given in um about the device centre, which is the
+    # emitter centre, or the midpoint of both emitters for Nx = 2. The
+    # PCell's origin is its first emitter, and origin is its offset from
+    # that centre.
     variable npn_types {
         1 {
             cell    npn13G2
@@ -44,7 +44,7 @@ namespace eval ::sab::devices {
 # Geometry helpers
 # ----------------------------------------------------------------------------
 
-# Rectangle {x1 y1 x2 y2} moved to (x, y), flipped about the x axis for MX
+# Rectangle moved to (x, y)
 proc ::sab::devices::place_rect {rect x y orient} {
     lassign $rect x1 y1 x2 y2
     if {$orient eq "MX"} {
@@ -64,11 +64,9 @@ proc ::sab::devices::center {rect} {
 # Placement footprints on the grids
 # ----------------------------------------------------------------------------
 
-# Footprints are in placex sites across and mfg steps up, for
-# ::sab::grid::relplace.  An npn13G2 (Nx = 1) takes a column of 15 sites
-# and the height of its pSD, and one with Nx = 2 a column of 19 sites; an
-# rppd takes 3 sites and the height of its pSD, rounded up to an even number of
-# steps so that its centre stays on the manufacturing grid.
+# Footprints are placex sites across by mfg steps up, and as tall as the
+# pSD of an npn13G2 or rppd (l + 1.22). Resistor heights are rounded up to
+# an even number of steps to keep the centre on the manufacturing grid.
 proc ::sab::devices::npn_footprint {{nx 1}} {
     set type [npn_type $nx]
     lassign [dict get $type shape psd] - y1 - y2
@@ -91,8 +89,7 @@ proc ::sab::devices::rppd_footprint {l} {
     return [list 3 $steps]
 }
 
-# An rsil takes the sites that its salicide block spans and the height of
-# that block, rounded as for rppd
+# rsil over its salicide block
 proc ::sab::devices::rsil_footprint {w l} {
     set sites [expr {int(ceil(($w + 0.36) / [::sab::grid::phys placex 1] - 1e-9))}]
     set steps [::sab::grid::index mfg [expr {$l + 1.06}]]
@@ -102,9 +99,11 @@ proc ::sab::devices::rsil_footprint {w l} {
     return [list $sites $steps]
 }
 
-# Physical anchor of a placed footprint: the emitter centre of an npn13G2
-# (N or MX) or the centre of a resistor
+# Emitter or resistor centre
 proc ::sab::devices::anchor {placement name kind} {
+    if {![dict exists $placement $name]} {
+        error "devices: no instance '$name' in the placement"
+    }
     lassign [dict get $placement $name] x y w h
     set left   [::sab::grid::phys placex $x]
     set bottom [::sab::grid::phys mfg $y]
@@ -140,9 +139,7 @@ proc ::sab::devices::load_npn {gds_dir nx} {
     return [dict get $npn_loaded $nx]
 }
 
-# Place an npn13G2 with its emitter centre at (x, y), or for Nx = 2 the
-# midpoint of its emitters.  Returns the terminal rectangles in cell
-# coordinates.
+# npn13G2 at its centre
 proc ::sab::devices::npn {name x y {orient N} {nx 1}} {
     set type [npn_type $nx]
     set cell [dict get $type cell]
@@ -169,9 +166,8 @@ proc ::sab::devices::npn {name x y {orient N} {nx 1}} {
 # Devices from Magic's generators, placed by their centre
 # ----------------------------------------------------------------------------
 
-# The generator's cell is made once for each device and size and then
-# placed with getcell, because gencell's own placement point is not the
-# device centre.
+# A generated cell is made once per device and size and placed with getcell,
+# because gencell does not place a device by its centre.
 proc ::sab::devices::generated_cell {device args} {
     variable generated_cells
     set key [join [concat $device $args] _]
@@ -203,14 +199,12 @@ proc ::sab::devices::place_generated {name cell x y} {
     select clear
 }
 
-# Vertical rppd centred at (x, y).  The heads are the Metal1 and Metal2
-# terminal pads; head 1 is the top one.
+# Vertical rppd at its centre
 proc ::sab::devices::rppd {name x y w l} {
     set cell [generated_cell rppd w [format %.3f $w] l [format %.3f $l] bar 0 guard 0]
     place_generated $name $cell $x $y
 
-    # Head pads of the generator, about the centre (Metal2 0.86 wide,
-    # 0.37 tall, with Metal1 under it)
+    # Head pads, 0.86 by 0.37
     set reach [expr {$l / 2.0 + 0.055}]
     set top    [list [expr {$x - 0.43}] [expr {$y + $reach}] [expr {$x + 0.43}] [expr {$y + $reach + 0.37}]]
     set bottom [list [expr {$x - 0.43}] [expr {$y - $reach - 0.37}] [expr {$x + 0.43}] [expr {$y - $reach}]]
@@ -219,13 +213,12 @@ proc ::sab::devices::rppd {name x y w l} {
         extent [list [expr {$x - 0.70}] [expr {$y - $l / 2.0 - 0.61}] [expr {$x + 0.70}] [expr {$y + $l / 2.0 + 0.61}]]]
 }
 
-# Vertical rsil centred at (x, y).  Its heads are Metal2 pads over Metal1,
-# w - 0.14 wide and 0.29 tall, just past the ends of the body; the
-# salicide block (EXTBlock) reaches 0.18 past the poly on every side.
+# Vertical rsil at its centre
 proc ::sab::devices::rsil {name x y w l} {
     set cell [generated_cell rsil w [format %.3f $w] l [format %.3f $l] bar 0 guard 0]
     place_generated $name $cell $x $y
 
+    # Head pads, 0.29 tall
     set half [expr {$w / 2.0 - 0.07}]
     set reach [expr {$l / 2.0 + 0.055}]
     set top    [list [expr {$x - $half}] [expr {$y + $reach}] [expr {$x + $half}] [expr {$y + $reach + 0.29}]]
@@ -236,9 +229,8 @@ proc ::sab::devices::rsil {name x y w l} {
                      [expr {$x + $w / 2.0 + 0.18}] [expr {$y + $l / 2.0 + 0.53}]]]
 }
 
-# cmim centred at (x, y), w across and l up.  Magic's generator draws the
-# plates only: Metal5 reaching 0.60 past the MIM (MIM.c) and TopMetal1
-# 0.20 inside it, joined to the MIM by Vmim.
+# The generator draws only the plates. Metal5 reaches 0.60 past the MIM
+# (MIM.c) and TopMetal1 stays 0.20 inside it.
 proc ::sab::devices::cmim {name x y w l} {
     set cell [generated_cell cap_cmim w [format %.3f $w] l [format %.3f $l]]
     place_generated $name $cell $x $y
@@ -254,9 +246,7 @@ proc ::sab::devices::cmim {name x y w l} {
 # Tail unit: npn13G2 biased from VB, degeneration to VEE, collector resistor
 # ----------------------------------------------------------------------------
 
-# Placement of a tail unit named PREFIX: the npn flipped (MX) so its base
-# faces VB above and its collector faces the degeneration below, the
-# collector resistor centred above it and the degeneration centred below.
+# Tail unit placement
 proc ::sab::devices::place_tail {placement prefix collector_l degen_l args} {
     set placement [::sab::grid::relplace $placement ${prefix}Q [npn_footprint] {*}$args]
     set placement [::sab::grid::relplace $placement ${prefix}RC [rppd_footprint $collector_l] \
@@ -266,9 +256,7 @@ proc ::sab::devices::place_tail {placement prefix collector_l degen_l args} {
     return $placement
 }
 
-# Draws the tail device of a unit named PREFIX: the npn flipped with its
-# base to VB on the right side, its emitter through the degeneration to VEE.
-# The bias reference uses it alone, under its cascode.
+# Tail npn and degeneration
 proc ::sab::devices::tail_device {template placement prefix width_um degen_l} {
     lassign [anchor $placement ${prefix}Q MX] x row
     set q  [npn X${prefix}Q $x $row MX]
@@ -276,7 +264,7 @@ proc ::sab::devices::tail_device {template placement prefix width_um degen_l} {
 
     set vb [::sab::rails::rail_y $template vb]
 
-    # Base to VB on the right side
+    # Base to VB
     lassign [dict get $q base] b_x1 b_y1 b_x2 b_y2
     set base_y [expr {($b_y1 + $b_y2) / 2.0}]
     set vb_x [expr {$x + 1.9}]
@@ -285,7 +273,7 @@ proc ::sab::devices::tail_device {template placement prefix width_um degen_l} {
     ::sab::draw::wire m2 0.4 $vb_x $base_y $vb_x $vb
     ::sab::draw::via2 $vb_x $vb
 
-    # Emitter through the degeneration to VEE, crossing the VCC rail on Metal2
+    # Emitter through degeneration to VEE
     lassign [dict get $q emitter] - e_y1 - -
     lassign [center [dict get $re top]] - re_top_y
     ::sab::draw::rect m2 [expr {$x - 0.4}] $re_top_y [expr {$x + 0.4}] [expr {$e_y1 + 0.3}]
@@ -294,9 +282,7 @@ proc ::sab::devices::tail_device {template placement prefix width_um degen_l} {
     return [dict create npn $q degeneration $re]
 }
 
-# Draws a tail unit placed by place_tail.  The collector is carried up the
-# device's left side to the bottom of the collector resistor; the caller
-# joins the resistor's top.
+# Tail unit with collector resistor
 proc ::sab::devices::tail_unit {template placement prefix width_um collector_l degen_l} {
     set unit [tail_device $template $placement $prefix $width_um $degen_l]
     set q [dict get $unit npn]
@@ -318,9 +304,7 @@ proc ::sab::devices::tail_unit {template placement prefix width_um collector_l d
 # Shared wiring
 # ----------------------------------------------------------------------------
 
-# Collector of an unflipped npn up to the bottom of the resistor above it,
-# and the resistor's top up to the upper VCC rail, both on Metal1.  A
-# filtered cell gives the centre line of its local supply strip instead.
+# Collector load to VCC or VCCL
 proc ::sab::devices::collector_load {template q r {supply_y ""}} {
     set x [dict get $q x]
     set vcc_top [::sab::rails::rail_y $template vcc_top]
@@ -338,8 +322,7 @@ proc ::sab::devices::collector_load {template q r {supply_y ""}} {
         [expr {$x + 0.4}] [expr {($bottom_y1 + $bottom_y2) / 2.0}]
 }
 
-# Metal2 from a resistor's bottom head down across the VCC rail to the
-# lower VEE rail
+# Resistor bottom to VEE
 proc ::sab::devices::drop_to_vee {template r} {
     set x [dict get $r x]
     set vee_bottom [::sab::rails::rail_y $template vee_bottom]
@@ -352,10 +335,9 @@ proc ::sab::devices::drop_to_vee {template r} {
 # Local supply filter
 # ----------------------------------------------------------------------------
 
-# The largest cmim that the template's edge spaces leave over the cell.
-# Its Metal5 plate is the filtered node, reached by the caller's via
-# stack; its TopMetal1 plate is strapped down to a Metal5 island over the
-# lower VEE rail at x vee_x, where a stack joins it to the rail.
+# The Metal5 plate is the filtered node, reached by the caller's via stack.
+# The TopMetal1 plate is strapped to a Metal5 island over the lower VEE rail
+# at vee_x.
 proc ::sab::devices::filter_cap {template width vee_x} {
     set height   [dict get $template site_height]
     set m5_edge  [dict get $template m5_edge_space]
@@ -370,7 +352,7 @@ proc ::sab::devices::filter_cap {template width vee_x} {
     ::sab::draw::rect m5 [expr {$vee_x - 0.4}] $m5_edge [expr {$vee_x + 0.4}] $island_top
     ::sab::draw::top_via $vee_x $top_via_y
 
-    # Capacitor, on a 0.01 um size grid so that its centre stays on grid
+    # Capacitor in 0.01 um steps
     set plate_y1 [expr {$island_top + [dict get $template m5_island_space]}]
     set x1 [expr {$m5_edge + $enclosure}]
     set x2 [expr {$width - $m5_edge - $enclosure}]
@@ -378,7 +360,8 @@ proc ::sab::devices::filter_cap {template width vee_x} {
     set y2 [expr {$height - $m5_edge - $enclosure}]
     set w [expr {floor(($x2 - $x1) * 100 + 1e-6) / 100.0}]
 
-    # Magic's generator draws 30 um at most, so a wider cell centres it
+    # A wider cell centres a 30 um capacitor, the largest that the
+    # generator draws.
     if {$w > 30.0} {
         set x1 [expr {round(($x1 + $x2) * 100) / 200.0 - 15.0}]
         set w 30.0
@@ -386,32 +369,26 @@ proc ::sab::devices::filter_cap {template width vee_x} {
     set l [expr {floor(($y2 - $y1) * 100 + 1e-6) / 100.0}]
     set cap [cmim XCF [expr {$x1 + $w / 2.0}] [expr {$y1 + $l / 2.0}] $w $l]
 
-    # TopMetal1 strap from the island onto the top plate
+    # TopMetal1 strap to top plate
     lassign [dict get $cap top] - top_y1 - -
     ::sab::draw::rect m6 [expr {$vee_x - 0.82}] $tm1_edge [expr {$vee_x + 0.82}] [expr {$top_y1 + 1.0}]
     return $cap
 }
 
-# Load branch filter beside a tail unit: an rsil from VCC up to the local
-# supply VCCL, a Metal1 strip from strip_x1 to the rsil between the loads
-# and the upper VCC rail, and the cmim over the cell with its Metal5 plate
-# reached from the strip at stack_x.  The rsil stands right of the tail's
-# collector resistor (ref) with its upper head in the strip, and its poly
-# must stay 0.49 um clear of the tail's pSD, because its salicide block
-# reaches 0.18 um past the poly and must stay 0.31 um from pSD (Rsil.e,
-# EXTB.c).  Returns the placement, the strip's centre line and both
-# devices.
+# The rsil's poly must stay 0.49 um from the tail's pSD, because its
+# salicide block reaches 0.18 um past the poly and must stay 0.31 um from
+# pSD (Rsil.e, EXTB.c).
 proc ::sab::devices::supply_filter {template width placement tail ref sizing strip_x1 stack_x min_ff} {
     set w [dict get $sizing w_um]
     set l [dict get $sizing l_um]
 
-    # VCCL strip 0.30 um below the rail, 0.8 um for the whole branch
-    # current at 1 mA per um
+    # The VCCL strip is 0.8 um wide for the branch current at 1 mA per um,
+    # and 0.30 um below the rail.
     set vcc_top [::sab::rails::rail_y $template vcc_top]
     set strip_y [expr {$vcc_top - [dict get $template vcc_rail_width] / 2.0 - 0.7}]
     set strip_top [expr {$strip_y + 0.4}]
 
-    # rsil placed with its upper head's Metal1 at the top of the strip
+    # rsil head at strip top
     set center [expr {$strip_top - 0.305 - $l / 2.0}]
     lassign [dict get [dict get $tail npn] psd] - - - psd_top
     if {$center - $l / 2.0 - 0.35 < $psd_top + 0.49} {
@@ -426,14 +403,14 @@ proc ::sab::devices::supply_filter {template width placement tail ref sizing str
     ::sab::draw::rect m1 $strip_x1 [expr {$strip_y - 0.4}] $head_x2 $strip_top
     label VCCL c m1
 
-    # Lower head to the VCC jumper over the right side of the inner ring,
-    # with four Via1 cuts for the branch current (0.4 mA a cut)
+    # The lower head reaches the VCC jumper through four Via1 cuts, for
+    # the branch current at 0.4 mA a cut.
     lassign [dict get $resistor bottom] head_x1 - - head_y2
     set jumper_x [expr {$width - [dict get $template ntap_side_offset] - [dict get $template ntap_width] / 2.0}]
     ::sab::draw::rect m1 $head_x1 [expr {$head_y2 - 0.8}] [expr {$jumper_x + 0.375}] $head_y2
     ::sab::draw::via_stack $jumper_x [expr {$head_y2 - 0.4}] 1 2
 
-    # Capacitor with its VEE strap at the cell's centre
+    # Capacitor, VEE strap centred
     set capacitor [filter_cap $template $width [expr {$width / 2.0}]]
     ::sab::sizing::filter_capacitor [dict get $capacitor w] [dict get $capacitor l] $min_ff
     ::sab::draw::via_stack $stack_x $strip_y 1 5

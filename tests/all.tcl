@@ -62,16 +62,19 @@ foreach suite $suites {
     set status [catch {exec {*}$command 2>@1} output]
     set lines [split $output \n]
 
-    set counts {0 0 0}
+    set counts [dict create Passed 0 Skipped 0 Failed 0]
     foreach line $lines {
         if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
             incr passed
+            dict incr counts Passed
             if {[dict exists $misses $name]} {
                 lappend misses_seen "$name (now passes)"
             }
         } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> name]} {
             incr skipped
+            dict incr counts Skipped
         } elseif {[regexp {^==== (\S+) FAILED$} $line -> name]} {
+            dict incr counts Failed
             if {[dict exists $misses $name]} {
                 lappend misses_seen $name
             } else {
@@ -81,11 +84,30 @@ foreach suite $suites {
         }
     }
 
+    # Totals line of tcltest
+    set totals {}
+    foreach line $lines {
+        if {[regexp {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} \
+                $line -> total pass skip fail]} {
+            set totals [list $total $pass $skip $fail]
+        }
+    }
+
     # A suite that stopped early counts as one more failure.
     if {$status != 0 || [lsearch -exact $lines $marker] < 0} {
         incr failed
         lappend broken $label
         lappend failures "$label did not run to completion"
+    } elseif {[llength $totals] == 0 || [lindex $totals 0] == 0} {
+        incr failed
+        lappend broken $label
+        lappend failures "$label reported no tests"
+    } elseif {[lrange $totals 1 end] ne [dict values $counts]} {
+        # Totals must match the lines read, or a failure under a name that
+        # the patterns above cannot read would go through as a pass.
+        incr failed
+        lappend broken $label
+        lappend failures "$label totals [lrange $totals 1 end] do not match the [dict values $counts] read"
     }
     if {[llength $failures] > 0 && [lindex $failures end 0] eq $label} {
         puts "---- $label"

@@ -11,6 +11,7 @@ set env(PYTHONDONTWRITEBYTECODE) 1
 # ----------------------------------------------------------------------------
 # Work folder and layouts
 # ----------------------------------------------------------------------------
+
 close [file tempfile work sab_checks]
 file delete $work
 file mkdir $work
@@ -20,7 +21,8 @@ proc gds {name} {
     return [file join $::work $name.gds]
 }
 
-# Exit code and the verdict word of the last line
+# Exit code, verdict word and, on exit 2, the reason after "input:".  A
+# crashed check also exits 2, and only the reason tells it from a refusal.
 proc run_check {check args} {
     set script [file join $::root check $check.py]
     set code 0
@@ -31,11 +33,16 @@ proc run_check {check args} {
         }
         set code [lindex $status 2]
     }
-    set last [lindex [report_lines $output] end]
-    return [list $code [lindex $last 1]]
+    set lines [report_lines $output]
+    set result [list $code [lindex [lindex $lines end] 1]]
+    if {$code == 2} {
+        set reason [lsearch -inline $lines "input: *"]
+        lappend result [string range $reason [string length "input: "] end]
+    }
+    return $result
 }
 
-# Output lines without the note that exec adds on a non-zero exit
+# Report lines without notes
 proc report_lines {output} {
     set lines [split [string trim $output] \n]
     if {[lindex $lines end] eq "child process exited abnormally"} {
@@ -69,6 +76,7 @@ proc template_with {name value} {
 # ----------------------------------------------------------------------------
 # Template check
 # ----------------------------------------------------------------------------
+
 set template_cases {
     logic_clean          logic  {0 PASS}
     fill_1_clean         fill   {0 PASS}
@@ -95,25 +103,25 @@ set template_cases {
     metal2_outside       logic  {1 FAIL}
     fill_nwell           fill   {1 FAIL}
     fill_cont_under_vcc  fill   {1 FAIL}
-    no_outline           logic  {2 FAIL}
-    garbled              logic  {2 FAIL}
-    text                 logic  {2 FAIL}
-    missing              logic  {2 FAIL}
+    no_outline           logic  {2 FAIL {layer prBoundary (189/4) missing in no_outline}}
+    garbled              logic  {2 FAIL {cannot read */garbled.gds: *}}
+    text                 logic  {2 FAIL {not a GDS file: */text.gds}}
+    missing              logic  {2 FAIL {no such file: */missing.gds}}
 }
 
 foreach {name kind expected} $template_cases {
     test template-$name "template check on $name" -body {
         run_check template [gds $name] --kind $kind
-    } -result $expected
+    } -match glob -result $expected
 }
 
 test template-no-such-cell "template check on a cell that does not exist" -body {
     run_check template [gds logic_clean] --cell nosuch
-} -result {2 FAIL}
+} -match glob -result {2 FAIL {no cell nosuch in */logic_clean.gds}}
 
 test template-two-tops "template check without --cell on two top cells" -body {
     run_check template [gds two_tops]
-} -result {2 FAIL}
+} -match glob -result {2 FAIL {*/two_tops.gds has top cells *, give --cell}}
 
 test template-named-cell "template check on a named top cell" -body {
     list [run_check template [gds two_tops] --cell first] \
@@ -134,15 +142,17 @@ test template-vb-offset "clean cell against a VB centre one step higher" -body {
 
 test template-garbled-template "template value that is not a number" -body {
     run_check template [gds logic_clean] --template [template_with ntap_width 1.0x]
-} -result {2 FAIL}
+} -match glob -result {2 FAIL {template unreadable: template: ntap_width in */template_ntap_width.tcl is not a number: '1.0x'}}
 
 test template-missing-template "template file that does not exist" -body {
     run_check template [gds logic_clean] --template [file join $work nokit.tcl]
-} -result {2 FAIL}
+} -match glob -result {2 FAIL {template unreadable: template: cannot read */nokit.tcl}}
 
 test template-finding-count "one line for each finding before the verdict" -body {
     set lines [run_output template [gds ptap_two_pieces]]
-    regexp {\((\d+) findings\)} [lindex $lines end] -> count
+    if {![regexp {\((\d+) findings\)} [lindex $lines end] -> count]} {
+        return [lindex $lines end]
+    }
     expr {$count == [llength $lines] - 1 && $count > 0}
 } -result 1
 
@@ -154,6 +164,7 @@ test template-short-named "Cont under the VCC rail is named as a short" -body {
 # ----------------------------------------------------------------------------
 # Ring check
 # ----------------------------------------------------------------------------
+
 set ring_cases {
     logic_clean          {0 PASS}
     fill_1_clean         {0 PASS}
@@ -164,25 +175,25 @@ set ring_cases {
     ntap_two_pieces      {1 FAIL}
     device_on_ring       {1 FAIL}
     fill_device          {1 FAIL}
-    no_outline           {2 FAIL}
-    garbled              {2 FAIL}
-    text                 {2 FAIL}
-    missing              {2 FAIL}
+    no_outline           {2 FAIL {layer prBoundary (189/4) missing in no_outline}}
+    garbled              {2 FAIL {cannot read */garbled.gds: *}}
+    text                 {2 FAIL {not a GDS file: */text.gds}}
+    missing              {2 FAIL {no such file: */missing.gds}}
 }
 
 foreach {name expected} $ring_cases {
     test rings-$name "ring check on $name" -body {
         run_check rings [gds $name]
-    } -result $expected
+    } -match glob -result $expected
 }
 
 test rings-no-such-cell "ring check on a cell that does not exist" -body {
     run_check rings [gds logic_clean] --cell nosuch
-} -result {2 FAIL}
+} -match glob -result {2 FAIL {no cell nosuch in */logic_clean.gds}}
 
 test rings-two-tops "ring check without --cell on two top cells" -body {
     run_check rings [gds two_tops]
-} -result {2 FAIL}
+} -match glob -result {2 FAIL {*/two_tops.gds has top cells *, give --cell}}
 
 test rings-named-cell "ring check on a named top cell" -body {
     run_check rings [gds two_tops] --cell first
@@ -190,12 +201,15 @@ test rings-named-cell "ring check on a named top cell" -body {
 
 test rings-finding-count "one line for each finding before the verdict" -body {
     set lines [run_output rings [gds ptap_two_pieces]]
-    regexp {\((\d+) findings\)} [lindex $lines end] -> count
+    if {![regexp {\((\d+) findings\)} [lindex $lines end] -> count]} {
+        return [lindex $lines end]
+    }
     expr {$count == [llength $lines] - 1 && $count > 0}
 } -result 1
 
 # ----------------------------------------------------------------------------
 # Clean up
 # ----------------------------------------------------------------------------
+
 file delete -force $work
 cleanupTests

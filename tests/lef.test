@@ -9,11 +9,12 @@ set root   [file dirname [file dirname [file normalize [info script]]]]
 set cases  [file join $root tests cases]
 set script [file join $root src finish_lef.tcl]
 
+# Work folder
 close [file tempfile work sab_lef]
 file delete $work
 file mkdir $work
 
-# Exit code and the finished text, or the message on failure
+# Exit code and finished text or message
 proc finish {name {in ""}} {
     if {$in eq ""} {
         set in [file join $::cases $name.lef]
@@ -30,7 +31,7 @@ proc finish {name {in ""}} {
     return [list 0 $text]
 }
 
-# Lines from the first LAYER of a layer to the next LAYER, END or OBS
+# Shapes listed under a layer
 proc section {text layer} {
     set lines [split $text \n]
     set found {}
@@ -55,7 +56,7 @@ test lef-1.1 {reserved layers leave the VEE pin} -body {
     list $code [regexp {Metal5|TopMetal1} $pin] [regexp {LAYER Metal1} $pin]
 } -result {0 0 1}
 
-# Metal5: the island 4.0..5.0 x 0.3..1.98 and the plate 0.3..9.7 x 2.28..26.16
+# Metal5 island 4.0..5.0 by 0.3..1.98 and plate 0.3..9.7 by 2.28..26.16
 test lef-1.2 {one Metal5 obstruction over all Metal5 shapes} -body {
     lassign [finish lef_plates] code text
     section $text Metal5
@@ -84,8 +85,8 @@ test lef-2.2 {a file with no MACRO fails} -body {
 } -match glob -result {1 {finish_lef: * holds no MACRO}}
 
 test lef-2.3 {a missing file fails} -body {
-    lindex [finish lef_absent] 0
-} -result 1
+    finish lef_absent
+} -match glob -result {1 {couldn't open "*/lef_absent.lef": no such file or directory}}
 
 file delete -force $work
 cleanupTests

@@ -58,19 +58,19 @@ foreach {cell name low high} $cases {
 # ----------------------------------------------------------------------------
 
 # 800 uA slews 53.3 fF over the 300 mV swing in 20 ps.  A call that passes
-# every check goes on to draw, which fails in plain tclsh at the first
-# Magic command.
+# every check goes on to draw and stops at ::sab::rails::frame, which plain
+# tclsh does not load.
 test recipes-ef-load-over "a load that needs more than the sink is refused" -body {
     limit_error sab_ef_x2 sink_ua 800 load_ff 54
 } -result "sink_ua 800 is below the 810 uA that 54 fF needs under a 20 ps edge"
 
 test recipes-ef-load-under "a load just inside the sink passes the sizing" -body {
     limit_error sab_ef_x2 sink_ua 800 load_ff 53
-} -match glob -result {invalid command name "*"}
+} -result {invalid command name "::sab::rails::frame"}
 
 test recipes-ef-sink-over "a larger sink carries the larger load" -body {
     limit_error sab_ef_x2 sink_ua 820 load_ff 54
-} -match glob -result {invalid command name "*"}
+} -result {invalid command name "::sab::rails::frame"}
 
 test recipes-garbled "a value that is no number is refused" -body {
     limit_error sab_cml_buf_x1 tail_ua 0.8mA

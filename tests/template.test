@@ -8,8 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
-# The shipped template with one value's line taken out, written to a
-# temporary file so that it follows every change of the template
+# Shipped template less one line
 proc without_line {name} {
     set channel [open [file join $::root tech template.tcl] r]
     set lines [split [read $channel] \n]
@@ -21,14 +20,17 @@ proc without_line {name} {
     set path [::tcltest::makeFile [join $kept \n] template_without_$name.tcl]
     return $path
 }
+
 source [file join $root src template.tcl]
 
+# Exit code and output of the dump
 proc dump {path} {
     global root
     set status [catch {exec [info nameofexecutable] \
             [file join $root src template.tcl] dump $path 2>@1} output options]
     if {$status} {
         set code [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output {} output
     } else {
         set code 0
     }
@@ -81,7 +83,7 @@ test template-2.5 {command outside the safe set fails} -body {
     ::sab::template::read_file [file join $cases template_exec.tcl]
 } -returnCodes error -match glob -result {*does not evaluate: invalid command name "exec"}
 
-# The shipped template with the reserved layers set to another value
+# Shipped template, other reserved layers
 proc with_layers {value} {
     set channel [open [file join $::root tech template.tcl] r]
     set text [read $channel]
@@ -119,11 +121,11 @@ test template-1.5 {dump prints numbers only} -body {
 } -result {0 0}
 
 test template-2.6 {dump of a missing file exits 1} -body {
-    lindex [dump [file join $cases template_absent.tcl]] 0
-} -result 1
+    dump [file join $cases template_absent.tcl]
+} -match glob -result {1 {template: cannot read */template_absent.tcl}}
 
 test template-2.7 {dump of a garbled file exits 1} -body {
-    lindex [dump [file join $cases template_garbled.tcl]] 0
-} -result 1
+    dump [file join $cases template_garbled.tcl]
+} -match glob -result {1 {template: */template_garbled.tcl does not evaluate: missing close-brace}}
 
 cleanupTests
