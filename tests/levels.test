@@ -6,9 +6,14 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
-set script  [file join $root check levels.tcl]
+set script  [file join $root check levels.py]
 set cases   [file join $root tests cases]
 set library [file join $cases levels_library]
+set env(PYTHONDONTWRITEBYTECODE) 1
+
+# The interpreter by its own path, so that a test can run it with a PATH
+# that lacks a tool
+set python [exec python3 -c "import sys; print(sys.executable)"]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -24,15 +29,15 @@ proc report_lines {output} {
 }
 
 # Exit code and all output lines. SPICE cases read the fixed library under
-# tests/cases, Verilog cases the default cells folder.
+# tests/cases unless another is given, Verilog cases the default cells folder.
 proc run_levels {name args} {
     set netlist [file join $::cases $name]
-    if {[file extension $name] ne ".v"} {
+    if {[file extension $name] ne ".v" && "--library" ni $args} {
         lappend args --library $::library
     }
     set code 0
-    if {[catch {exec [info nameofexecutable] $::script $netlist {*}$args \
-            2>@1} output options]} {
+    if {[catch {exec $::python $::script $netlist {*}$args 2>@1} output \
+            options]} {
         set status [dict get $options -errorcode]
         if {[lindex $status 0] ne "CHILDSTATUS"} {
             return [list crash [list $output]]
@@ -42,14 +47,29 @@ proc run_levels {name args} {
     return [list $code [report_lines $output]]
 }
 
-# Exit code and the verdict word of the last line
+# Exit code and the verdict word of the last line. A crashed check also
+# exits 2 with FAIL, so it is told apart here.
 proc verdict {name args} {
     lassign [run_levels $name {*}$args] code lines
     set last [lindex $lines end]
     if {![string match "levels: *" $last]} {
         return [list $code "no verdict: $last"]
     }
+    if {[string match "levels: FAIL internal error:*" $last]} {
+        return [list $code "crash: $last"]
+    }
     return [list $code [lindex $last 1]]
+}
+
+# Exit code and whether the last line matches the pattern
+proc refusal {name pattern args} {
+    lassign [run_levels $name {*}$args] code lines
+    return [list $code [string match $pattern [lindex $lines end]]]
+}
+
+# Library folder under tests/cases
+proc library {name} {
+    return [list --library [file join $::cases $name]]
 }
 
 proc findings {name} {
@@ -84,6 +104,8 @@ set verdict_cases {
     include             levels_include.sp           {2 FAIL}
     series-resistor     levels_series_resistor.sp   {1 FAIL}
     title-line          levels_title.sp             {0 pass}
+    title-device        levels_title_device.sp      {0 pass}
+    foreign-block       levels_foreign.v            {0 pass}
 }
 
 foreach {name netlist expected} $verdict_cases {
@@ -125,6 +147,78 @@ test levels-garbled-line "an unparsed line is named by its number" -body {
     string match "levels: FAIL *levels_garbled.sp:6: unparsed line*" \
             [lindex [run_levels levels_garbled.sp] 1 end]
 } -result 1
+
+test levels-title-counts "a title that reads as a device places nothing" -body {
+    lindex [run_levels levels_title_device.sp] 1 end
+} -result {levels: pass (2 instances, 9 nets)}
+
+# ----------------------------------------------------------------------------
+# Refusals and their reasons
+# ----------------------------------------------------------------------------
+
+set refusal_cases {
+    reader-refuses      levels_count.sp           {}
+        "levels: FAIL *levels_count.sp:5: Pin count mismatch*"
+    reader-warns        levels_parameter.sp       {}
+        "levels: FAIL *levels_parameter.sp:5: unparsed line, Not a known parameter*"
+    unknown-cell        levels_unknown_cell.sp    {}
+        "levels: FAIL sab_nand_x1 has no port model in *"
+    unknown-verilog     levels_unknown_cell.v     {}
+        "levels: FAIL sab_nand_x1 has no port model in *"
+    include-hyphen      levels_include_hyphen.sp  {}
+        "levels: FAIL *levels_include_hyphen.sp:5: .include is not read*"
+    own-copy            levels_own_copy.sp        {}
+        "levels: FAIL *levels_own_copy.sp:5: sab_ef_x2 is a library cell*"
+    own-copy-verilog    levels_own_copy.v         {}
+        "levels: FAIL *levels_own_copy.v: sab_ef_x2 is a library cell*"
+    extra-pin           levels_extra_pin.v        {}
+        "levels: FAIL yosys: *cell `buf1' does not have a port named 'VCC'*"
+    missing-pin         levels_count.v            {}
+        "levels: FAIL *levels_count.v:10: buf1 connects A A_N Y Y_N, but*"
+    model-without-vb    levels_vb.v               levels_library_no_vb
+        "levels: FAIL ports of sab_cml_buf_x1 disagree:*"
+    spice-without-vb    levels_ef_into_buf.sp     levels_library_no_vb
+        "levels: FAIL ports of sab_cml_buf_x1 disagree:*"
+    no-model            levels_ef_into_buf.v      levels_library_gaps
+        "levels: FAIL sab_ef_x2 has no port model in *levels_library_gaps"
+    no-model-spice      levels_ef_into_buf.sp     levels_library_gaps
+        "levels: FAIL sab_ef_x2 has no port model in *levels_library_gaps"
+    no-subckt           levels_title.sp           levels_library_gaps
+        "levels: FAIL *XBUF connects 1 2 3 4 5 6 7, but sab_cml_buf_x1 *"
+}
+
+foreach {name netlist folder pattern} $refusal_cases {
+    set arguments {}
+    if {$folder ne ""} {
+        set arguments [library $folder]
+    }
+    test levels-refuse-$name "reason for refusing $netlist" -body {
+        refusal $netlist $pattern {*}$arguments
+    } -result {2 1}
+}
+
+# Runs the check with a PATH of one empty folder, so that yosys is missing
+proc without_tools {name} {
+    set saved $::env(PATH)
+    close [file tempfile empty levels_path]
+    file delete $empty
+    file mkdir $empty
+    set ::env(PATH) $empty
+    try {
+        refusal $name "levels: FAIL yosys is not on PATH*"
+    } finally {
+        set ::env(PATH) $saved
+        file delete $empty
+    }
+}
+
+test levels-no-yosys "Verilog without yosys on PATH" -body {
+    without_tools levels_clean.v
+} -result {2 1}
+
+test levels-no-yosys-spice "SPICE without yosys for the cell models" -body {
+    without_tools levels_clean.sp
+} -result {2 1}
 
 # ----------------------------------------------------------------------------
 # Clean up
