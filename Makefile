@@ -15,17 +15,17 @@ NPN     := build/npn/npn13G2_nx1.gds build/npn/npn13G2_nx2.gds
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef) build/lef/sab_site.lef
 LIB     := $(CORNERS:%=build/lib/sab_%.lib) build/lib/sab_char.txt
+LEVELS  := build/lib/sab_l2_levels.txt
 NETLIST := $(CELLS:%=build/extracted/%.spice)
 JOBS    ?= $(shell nproc)
 
-# Datasheet point: a 20 ps linear input edge (12 ps from 20 to 80 %) and one
-# sab_cml_buf_x1 input (9.7 fF at most over the corners) plus 5 fF of wire,
-# rounded up. The Verilog delays are the tt Liberty entries at this point.
+# The datasheet point is a 20 ps linear input edge (12 ps from 20 to 80 %)
+# into one sab_cml_buf_x1 input (9.7 fF at most over the corners) plus 5 fF
+# of wire, rounded up. The Verilog delays are the tt Liberty entries here.
 DATASHEET_SLEW_NS := 0.012
 DATASHEET_LOAD_PF := 0.015
 
-# Datasheet load of an L2 output (sab_ef_x2): the rated external load of
-# 50 fF on each leg
+# Rated L2 load per leg
 DATASHEET_L2_LOAD_PF := 0.05
 L2_CELLS := sab_ef_x2
 
@@ -78,24 +78,28 @@ extract: $(NETLIST)
 $(NETLIST) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) signoff/sab.toml
 	signoff extract signoff/sab.toml $(CELLS) --out build/extract-log
 
-lib: $(LIB)
+lib: $(LIB) $(LEVELS)
 
 $(LIB) &: $(NETLIST) $(LEF) $(wildcard char/*.tcl char/*.py) signoff/sab.toml signoff/sab.limits.toml
 	tclsh char/char.tcl -j $(JOBS) --out build/lib --work build/char \
 	    --point $(DATASHEET_SLEW_NS),$(DATASHEET_LOAD_PF) \
 	    --point-l2 $(DATASHEET_L2_LOAD_PF)
 
+$(LEVELS): $(NETLIST) char/l2_levels.tcl $(wildcard char/*.tcl char/*.py) src/template.tcl \
+        tech/template.tcl signoff/sab.toml signoff/sab.limits.toml
+	tclsh char/l2_levels.tcl -j $(JOBS) --out $@ --work build/l2
+
 # ----------------------------------------------------------------------------
 # Committed views
 # ----------------------------------------------------------------------------
 
-# Copied from build/ and compared by [[rebuilt]]
-views: $(LEF) $(LIB)
+# Copies checked by [[rebuilt]]
+views: $(LEF) $(LIB) $(LEVELS)
 	cp $(LEF) lef/
 	mkdir -p lib
-	cp $(LIB) lib/
+	cp $(LIB) $(LEVELS) lib/
 
-# Specify delays of the Verilog models, from the committed tt Liberty
+# Verilog delays from tt Liberty
 verilog:
 	PYTHON=$(PYTHON) tclsh char/verilog_delays.tcl --lib lib/sab_tt.lib \
 	    --slew $(DATASHEET_SLEW_NS) --load $(DATASHEET_LOAD_PF) \
@@ -105,7 +109,7 @@ verilog:
 	    $(foreach cell,$(L2_CELLS),cells/$(cell)/$(cell).v)
 
 # ----------------------------------------------------------------------------
-# Own checks and tests
+# Checks and tests
 # ----------------------------------------------------------------------------
 
 check: $(GDS)

@@ -3,13 +3,14 @@ sab_bias_ref tail current bench
 * sab_bias_ref.sp    Tail current set by the bias reference
 * ============================================================================
 
-* Drive   IREF of 800 uA from VCC, DC, over the box that the row gives
+* Drive   IREF of 800 uA from VCC, DC, over the box of the row
 * Load    VB on the measured tail unit (XDUT) and 32 further tail units
-*         (XL1 to XL32), all held with A at vdd and A_N at vdd - 0.3
+*         (XL1 to XL32), all held at the L1 input drive (A at vdd - 0.05,
+*         A_N at vdd - 0.35)
 *
-* The 32 tail units are separate instances.  One instance with m=32 drew
-* 5.5 mA against 25.5 mA for 32 instances (schematic, tt), because ngspice
-* multiplied its rppd resistors but not its npn13G2 devices.
+* The 32 tail units are separate instances, because ngspice multiplies the
+* rppd resistors of an m=32 instance but not its npn13G2 devices (5.5 mA
+* against 25.5 mA for 32 instances, schematic, tt).
 
 * supply and reference
 VCC  vcc  0   {vdd}
@@ -17,14 +18,14 @@ IREF vcc  iref 800u
 XREF iref vb vcc 0 sab_bias_ref
 
 * held inputs
-VA   a    0   {vdd}
-VAN  a_n  0   {vdd - 0.3}
+VA   a    0   {vdd - 0.05}
+VAN  a_n  0   {vdd - 0.35}
 
 * measured tail unit
 VM   vcc  vcc_dut 0
 XDUT a a_n y y_n vb vcc_dut 0 sab_cml_buf_x1
 
-* 32 further tail units on VB
+* 32 further tail units
 XL1  a a_n yl1 yl1_n vb vcc 0 sab_cml_buf_x1
 XL2  a a_n yl2 yl2_n vb vcc 0 sab_cml_buf_x1
 XL3  a a_n yl3 yl3_n vb vcc 0 sab_cml_buf_x1
@@ -57,6 +58,11 @@ XL29 a a_n yl29 yl29_n vb vcc 0 sab_cml_buf_x1
 XL30 a a_n yl30 yl30_n vb vcc 0 sab_cml_buf_x1
 XL31 a a_n yl31 yl31_n vb vcc 0 sab_cml_buf_x1
 XL32 a a_n yl32 yl32_n vb vcc 0 sab_cml_buf_x1
+
+* The operating point starts from gmin stepping, because a plain Newton
+* start can run the HBTs' self-heating to NaN at 125 C (the buffer's soa
+* bench at sf, 2.375 V) and neither gmin nor source stepping recovers.
+.option noopiter
 
 .control
 set num_threads=1

@@ -4,18 +4,13 @@ soa_power_up supply ramp with IREF from a source on VCC
 * ============================================================================
 
 * Drive   VCC ramped from 0 to vdd in DC steps of 0.5 %, IREF of 800 uA from
-*         a source on VCC whose output stops at VCC, over the box that the
-*         row gives
+*         a source on VCC whose output stops at VCC, over the box of the row
 * Load    VB on one sab_cml_buf_x1 in each input state (XS1, XS0), inputs at
-*         VCC and VCC - 0.3 as VCC ramps
-*
-* The largest collector-emitter voltage of every npn13G2 over the ramp is
-* taken.
+*         VCC - 0.05 and VCC - 0.35 as VCC ramps
 
-* IREF source on VCC
-* Full 800 uA above 0.1 V of headroom, falling on a square law to zero at
-* none and held at zero above VCC.  The law and its slope are continuous at
-* 0.1 V, so the ramp converges through the region where the source drops out.
+* IREF gives 800 uA above 0.1 V of headroom and falls on a square law to
+* zero at no headroom, held at zero above VCC. The law and its slope are
+* continuous at 0.1 V to let the ramp converge where the source drops out.
 .func headroom(volts) {min(max(volts / 0.1, 0), 1)}
 BIREF vcc  iref I = 800u * headroom(v(vcc, iref)) * (2 - headroom(v(vcc, iref)))
 
@@ -24,9 +19,9 @@ VRAMP ramp 0    1
 BVCC  vcc  0    V = {vdd} * v(ramp)
 XREF  iref vb vcc 0 sab_bias_ref
 
-* one buffer in each input state, inputs following VCC
-BHI   hi   0    V = v(vcc)
-BLO   lo   0    V = max(v(vcc) - 0.3, 0)
+* one buffer per input state
+BHI   hi   0    V = max(v(vcc) - 0.05, 0)
+BLO   lo   0    V = max(v(vcc) - 0.35, 0)
 XS1   hi lo y1 y1_n vb vcc 0 sab_cml_buf_x1
 XS0   lo hi y0 y0_n vb vcc 0 sab_cml_buf_x1
 
@@ -34,7 +29,7 @@ XS0   lo hi y0 y0_n vb vcc 0 sab_cml_buf_x1
 set num_threads=1
 dc VRAMP 0 1 0.005
 
-* every device over the whole ramp
+* largest VCE over the ramp
 let vce = vector(9)
 let vce[0] = vecmax(v(xref.ref_c) - v(xref.ref_e))
 let vce[1] = vecmax(v(xref.help_c) - v(vb))

@@ -3,21 +3,22 @@ soa_sab_bias_ref safe operating area bench
 * soa_sab_bias_ref.sp    Collector-emitter voltages of the bias reference
 * ============================================================================
 
-* Drive   IREF of 800 uA from VCC into each reference, DC, over the box that
-*         the row gives
+* Drive   IREF of 800 uA from VCC into each reference, DC, over the box of
+*         the row
 * Load    vb_light on one tail unit (XT0), vb_heavy on 32 tail units (XH1
-*         to XH32), all held with A at vdd and A_N at vdd - 0.3
+*         to XH32), all held at the L1 input drive (A at vdd - 0.05,
+*         A_N at vdd - 0.35)
 
-* The helper sees its highest VCE with the lightest VB load and the reference
-* with the heaviest, so two references run side by side, one feeding a single
-* tail unit and one feeding 32.
-* The 32 tail units are separate instances, because ngspice multiplies the
-* rppd resistors of an instance with m=32 but not its npn13G2 devices.
+* Two references run side by side, one on a single tail unit and one on 32,
+* because the helper sees its highest VCE at the lightest VB load and the
+* reference at the heaviest. The 32 tail units are separate instances,
+* because ngspice multiplies the rppd resistors of an m=32 instance but not
+* its npn13G2 devices.
 
 * supply and held inputs
 VCC   vcc  0 {vdd}
-VA    a    0 {vdd}
-VAN   a_n  0 {vdd - 0.3}
+VA    a    0 {vdd - 0.05}
+VAN   a_n  0 {vdd - 0.35}
 
 * light load
 ILIGHT vcc iref_light 800u
@@ -61,11 +62,16 @@ XH30 a a_n yh30 yh30_n vb_heavy vcc 0 sab_cml_buf_x1
 XH31 a a_n yh31 yh31_n vb_heavy vcc 0 sab_cml_buf_x1
 XH32 a a_n yh32 yh32_n vb_heavy vcc 0 sab_cml_buf_x1
 
+* The operating point starts from gmin stepping, because a plain Newton
+* start can run the HBTs' self-heating to NaN at 125 C (the buffer's soa
+* bench at sf, 2.375 V) and neither gmin nor source stepping recovers.
+.option noopiter
+
 .control
 set num_threads=1
 op
 
-* reference XQ1, helper XQ2 and cascode XQ3 of both references
+* reference, helper and cascode VCE
 let vce = vector(6)
 let vce[0] = v(xlight.ref_c) - v(xlight.ref_e)
 let vce[1] = v(xlight.help_c) - v(vb_light)

@@ -39,7 +39,7 @@ The cells drawn in this release are listed below.
 
 The outputs of sab_ef_x2 sit one VBE below its inputs, at level L2, and must never drive a
 library input, because a second level shift saturates the lower tail of the cell behind it.
-The library's own level check (``check/levels.tcl``) finds such a connection in a structural
+The library's own level check (``check/levels.py``) finds such a connection in a structural
 netlist.
 
 2. Operating conditions
@@ -92,8 +92,8 @@ load is never used.
    * - Item
      - Value
    * - Input
-     - differential, L1 levels (VCC - 0.30 V to VCC), linear edges of 20 ps or a fifth of the
-       period, whichever is shorter
+     - differential, a 1 at VCC - 0.05 V and a 0 at VCC - 0.35 V (an L1 output at its lowest
+       allowed 1), linear edges of 20 ps or a fifth of the period, whichever is shorter
    * - Rate
      - 1 GHz
    * - Load of each L1 output leg
@@ -107,7 +107,7 @@ load is never used.
        50 fF on each L2 leg
 
 The 15 fF of the datasheet point covers one sab_cml_buf_x1 input plus 5 fF at every corner, the
-heaviest being 14.85 fF at ss.
+heaviest being 14.69 fF at ss.
 
 4. Summary
 ==========
@@ -129,22 +129,22 @@ highest rate from the search of ``make lib`` at the rated load.
      - Supply current, peak to peak
      - Area
    * - sab_cml_buf_x1
-     - 561 mV (sf)
-     - 804.4 to 806.5 uA
+     - 560 mV (sf)
+     - 803.3 to 805.3 uA
      - 7.37 ps (ss, fall)
-     - 21.4 GHz (sf)
-     - 5.46 % and 44.0 uA (tt)
+     - 21.3 GHz (sf)
+     - 5.48 % and 44.1 uA (tt)
      - 723.95 um2
    * - sab_ef_x2
      - 599.9 mV (ss)
-     - 1597.7 to 1604.9 uA, both sinks
-     - 5.93 ps (ss, fall, 50 fF)
-     - 23.8 GHz (ss, sf, 50 fF)
-     - 1.64 % and 26.3 uA (sf)
+     - 1595.6 to 1602.5 uA, both sinks
+     - 5.94 ps (ss, fall, 50 fF)
+     - 23.7 GHz (ss, sf, 50 fF)
+     - 1.65 % and 26.4 uA (sf)
      - 1016.06 um2
    * - sab_bias_ref
      - no logic
-     - 798.3 to 811.0 uA in one tail unit over the box
+     - 797.3 to 809.8 uA in one tail unit over the box
      - no logic
      - no logic
      - not measured
@@ -169,23 +169,24 @@ settled period, as a share of its mean and in uA.
      - Supply current, share
      - Supply current, uA
    * - tt
-     - 617 mV
-     - 806.2 uA
-     - 5.46 %
-     - 44.0 uA
+     - 616 mV
+     - 805.1 uA
+     - 5.48 %
+     - 44.1 uA
    * - ss
      - 661 mV
-     - 804.4 uA
-     - 3.44 %
-     - 27.6 uA
+     - 803.3 uA
+     - 3.50 %
+     - 28.1 uA
    * - sf
-     - 561 mV
-     - 806.5 uA
-     - 4.75 %
-     - 38.3 uA
+     - 560 mV
+     - 805.3 uA
+     - 4.82 %
+     - 38.9 uA
 
 The specification allows 10 % of supply-current deviation, with a stretch goal of 3 % that is
-not met. Without the cell's supply filter the same bench gives 34.2 % (273 uA) at tt.
+not met. Without the cell's supply filter the same bench gave 34.2 % (273 uA) at tt, with the
+inputs then driven at VCC and VCC - 0.30 V.
 
 5.2 Timing
 ----------
@@ -206,26 +207,26 @@ rated load of section 3.
      - Highest rate at 500 mV
    * - tt
      - 5.78 ps
-     - 6.22 ps
-     - 12.30 ps
-     - 7.23 ps
-     - 27.2 GHz
+     - 6.23 ps
+     - 12.32 ps
+     - 7.22 ps
+     - 27.1 GHz
    * - ss
-     - 6.98 ps
+     - 6.94 ps
      - 7.37 ps
-     - 13.68 ps
-     - 8.51 ps
-     - 25.4 GHz
+     - 13.71 ps
+     - 8.44 ps
+     - 25.3 GHz
    * - sf
-     - 6.10 ps
+     - 6.07 ps
      - 6.67 ps
-     - 12.51 ps
-     - 7.44 ps
-     - 21.4 GHz
+     - 12.54 ps
+     - 7.40 ps
+     - 21.3 GHz
 
 A rising output is slower, because the load resistor charges it, while the tail current
 discharges a falling one. The Verilog model carries the tt delays of A to Y (5.780 and
-6.220 ps) and A_N to Y_N (5.760 and 6.210 ps).
+6.230 ps) and A_N to Y_N (5.760 and 6.220 ps).
 
 5.3 Pins and power
 ------------------
@@ -245,23 +246,23 @@ charge of the switching pair. The standing power is the same in either input sta
      - Standing power
      - max_capacitance
    * - tt
-     - 8.17 fF
-     - 8.24 fF
-     - 10.12 fF
-     - 2012.8 uW
-     - 564 fF
+     - 8.13 fF
+     - 8.20 fF
+     - 10.15 fF
+     - 2009.9 uW
+     - 562 fF
    * - ss
-     - 9.77 fF
-     - 9.85 fF
-     - 11.08 fF
-     - 1902.0 uW
-     - 600 fF
+     - 9.62 fF
+     - 9.69 fF
+     - 11.13 fF
+     - 1899.5 uW
+     - 598 fF
    * - sf
-     - 9.26 fF
-     - 9.34 fF
-     - 11.08 fF
-     - 1907.1 uW
-     - 492 fF
+     - 9.14 fF
+     - 9.22 fF
+     - 11.13 fF
+     - 1904.1 uW
+     - 489 fF
 
 max_capacitance is the largest load on each leg at which the cell still swings 500 mV at 1 GHz.
 The internal power in Liberty is negative and equal to minus CV2/2 at the full VCC for each
@@ -271,9 +272,9 @@ flat supply current.
 5.4 Safe operating area
 -----------------------
 
-The largest collector-emitter voltage of any npn13G2 is 1.356 V (sf, 125 C, 2.625 V) and the
-largest forward base-collector voltage of a switching device is 0.375 V (ss, 125 C, 2.625 V),
-against limits of 1.5 V and 0.4 V. The least settled swing over the input states is 561 mV (sf,
+The largest collector-emitter voltage of any npn13G2 is 1.307 V (sf, 125 C, 2.625 V) and the
+largest forward base-collector voltage of a switching device is 0.325 V (ss, 125 C, 2.625 V),
+against limits of 1.5 V and 0.4 V. The least settled swing over the input states is 560 mV (sf,
 125 C, 2.375 V). These come from the soa bench in the spec check of ``signoff run
 signoff/sab.toml`` over the whole box.
 
@@ -300,28 +301,50 @@ extracted netlist, with the rated load of section 3.
      - Supply current, uA
    * - tt
      - 599.9 mV
-     - 1604.9 uA
+     - 1602.5 uA
      - 1.37 %
-     - 21.9 uA
+     - 22.0 uA
    * - ss
      - 599.9 mV
-     - 1597.7 uA
-     - 1.29 %
-     - 20.6 uA
+     - 1595.6 uA
+     - 1.30 %
+     - 20.8 uA
    * - sf
      - 599.9 mV
-     - 1601.4 uA
-     - 1.64 %
-     - 26.3 uA
+     - 1599.0 uA
+     - 1.65 %
+     - 26.4 uA
 
 Both the 10 % row and the 3 % stretch goal are met at every corner.
 
 6.2 Levels
 ----------
 
-The L2 levels below are the settled outputs with the inputs at VCC and VCC - 0.30 V, from the
-soa bench on the extracted netlist (``signoff sim signoff/sab.toml soa_sab_ef_x2``). The L2
-window asks for a 1 no lower than VCC - 0.85 V and a 0 no higher than VCC - 1.05 V.
+The outputs of sab_ef_x2 sit one VBE below its inputs, at level L2. The logic check judges them
+at tt, ss and sf against the L2 window, which is the L1 output window less the follower's VBE.
+The lowest 1 of the L2 window is VCC - 0.05 V less the largest VBE at the three corners, and its
+highest 0 is VCC - 0.30 V less the smallest, each with 10 mV kept and rounded out to 10 mV. The
+windows are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Highest 0
+     - Lowest 1
+   * - L1 (every output but sab_ef_x2)
+     - VCC - 0.30 V
+     - VCC - 0.05 V
+   * - L2 (sab_ef_x2)
+     - VCC - 1.05 V
+     - VCC - 0.90 V
+
+The follower's VBE, driven at the edges of the L1 window, is 838.4 mV (1) and 837.1 mV (0) at
+tt, and 762.7 mV and 761.2 mV at ss and sf. Driven at the L1 input drive, as the logic check
+drives it, its 1 at tt sits 11.6 mV inside the window. Behind sab_cml_buf_x1 the margins are
+larger, because a real L1 1 sits 28 to 42 mV below VCC at the corners. The table below gives the follower's
+levels behind the extracted sab_cml_buf_x1 (driven at the L1 input drive, 50 fF on each
+output leg, DC) at the three corners, with what each keeps of the window.
 
 .. list-table::
    :header-rows: 1
@@ -329,14 +352,100 @@ window asks for a 1 no lower than VCC - 0.85 V and a 0 no higher than VCC - 1.05
    * - Corner
      - 1, below VCC
      - 0, below VCC
-   * - tt, 25 C
-     - 838.6 to 838.8 mV
-     - 1136.9 to 1137.2 mV
-   * - ss, 125 C
-     - 763.0 to 763.3 mV
-     - 1061.3 to 1061.6 mV
+     - Kept, 1
+     - Kept, 0
+   * - tt, 2.50 V, 25 C
+     - 866.4 mV
+     - 1173.0 mV
+     - 33.6 mV
+     - 123.0 mV
+   * - ss, 2.375 V, 125 C
+     - 804.5 mV
+     - 1134.4 mV
+     - 95.5 mV
+     - 84.4 mV
+   * - sf, 2.375 V, 125 C
+     - 796.0 mV
+     - 1075.7 mV
+     - 104.0 mV
+     - 25.7 mV
 
-Each end keeps 11 mV of the window: the 1 at tt and the 0 at ss.
+VBE moves by about 150 mV from -40 C to 125 C, more than a window this narrow can take, so the
+L2 window holds at the three corners only. Over the box the levels move with VBE, and a
+receiver outside the library should take them from the table below (the same chain, at each
+corner and each end of VCC and temperature).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCC
+     - Temperature
+     - 1, below VCC
+     - 0, below VCC
+   * - tt
+     - 2.375 V
+     - -40 C
+     - 913.5 mV
+     - 1219.6 mV
+   * - tt
+     - 2.375 V
+     - 125 C
+     - 786.3 mV
+     - 1092.5 mV
+   * - tt
+     - 2.625 V
+     - -40 C
+     - 914.0 mV
+     - 1222.3 mV
+   * - tt
+     - 2.625 V
+     - 125 C
+     - 787.0 mV
+     - 1095.4 mV
+   * - ss
+     - 2.375 V
+     - -40 C
+     - 925.8 mV
+     - 1255.8 mV
+   * - ss
+     - 2.375 V
+     - 125 C
+     - 804.5 mV
+     - 1134.4 mV
+   * - ss
+     - 2.625 V
+     - -40 C
+     - 926.2 mV
+     - 1258.4 mV
+   * - ss
+     - 2.625 V
+     - 125 C
+     - 805.1 mV
+     - 1137.2 mV
+   * - sf
+     - 2.375 V
+     - -40 C
+     - 920.7 mV
+     - 1201.9 mV
+   * - sf
+     - 2.375 V
+     - 125 C
+     - 796.0 mV
+     - 1075.7 mV
+   * - sf
+     - 2.625 V
+     - -40 C
+     - 921.1 mV
+     - 1204.4 mV
+   * - sf
+     - 2.625 V
+     - 125 C
+     - 796.7 mV
+     - 1078.5 mV
+
+The figures of this section come from the L2 level run of ``make lib`` on the extracted
+netlists, written to ``lib/sab_l2_levels.txt``.
 
 6.3 Timing
 ----------
@@ -356,26 +465,26 @@ rate is the largest input rate at which Y - Y_N still swings 500 mV with 50 fF o
      - Highest rate at 500 mV
    * - tt
      - 2.44 ps
-     - 4.95 ps
+     - 4.96 ps
      - 12.12 ps
-     - 14.69 ps
-     - 25.7 GHz
+     - 14.71 ps
+     - 25.6 GHz
    * - ss
      - 3.15 ps
-     - 5.93 ps
+     - 5.94 ps
      - 12.25 ps
-     - 15.64 ps
-     - 23.8 GHz
+     - 15.67 ps
+     - 23.7 GHz
    * - sf
      - 3.15 ps
-     - 5.92 ps
-     - 12.24 ps
-     - 15.62 ps
-     - 23.8 GHz
+     - 5.93 ps
+     - 12.23 ps
+     - 15.65 ps
+     - 23.7 GHz
 
 A rising output follows its input through the follower, while a falling one is discharged by
 the sink, so the fall is slower. The Verilog model carries the tt delays of A to Y (2.440 and
-4.950 ps) and A_N to Y_N (2.430 and 4.950 ps).
+4.960 ps) and A_N to Y_N (2.440 and 4.960 ps).
 
 6.4 Pins and power
 ------------------
@@ -394,29 +503,29 @@ characterisation searches loads up to the 1 pF end of its tables, and sab_ef_x2 
      - Standing power
      - max_capacitance
    * - tt
-     - 4.69 fF
-     - 4.69 fF
-     - 19.12 fF
-     - 4012.4 uW
+     - 4.65 fF
+     - 4.65 fF
+     - 19.20 fF
+     - 4006.6 uW
      - 1000 fF
    * - ss
-     - 5.40 fF
-     - 5.40 fF
-     - 21.04 fF
-     - 3794.8 uW
+     - 5.29 fF
+     - 5.29 fF
+     - 21.21 fF
+     - 3789.9 uW
      - 1000 fF
    * - sf
-     - 5.31 fF
-     - 5.31 fF
-     - 20.90 fF
-     - 3803.5 uW
+     - 5.23 fF
+     - 5.23 fF
+     - 21.04 fF
+     - 3797.9 uW
      - 1000 fF
 
 6.5 Safe operating area
 -----------------------
 
-The largest collector-emitter voltage of any npn13G2 is 1.397 V (sf, 125 C, 2.625 V), on a
-follower, and the largest forward base-collector voltage of a follower is 0.259 V (ss, -40 C,
+The largest collector-emitter voltage of any npn13G2 is 1.348 V (sf, 125 C, 2.625 V), on a
+follower, and the largest forward base-collector voltage of a follower is 0.209 V (ss, -40 C,
 2.625 V), against limits of 1.5 V and 0.4 V. The least settled swing over the input states is
 596.4 mV (tt, 125 C, 2.625 V). These come from the soa bench in the spec check of ``signoff run
 signoff/sab.toml`` over the whole box.
@@ -424,10 +533,10 @@ signoff/sab.toml`` over the whole box.
 7. sab_bias_ref
 ===============
 
-One tail unit biased from VB, with IREF of 800 uA and 32 tail units on VB, carries 798.3 to
-811.0 uA over the corners and the box (spec check of ``signoff run signoff/sab.toml``). The
-largest collector-emitter voltage in the cell is 1.351 V (tt, 125 C, 2.625 V), and 1.356 V is
-the largest anywhere while VCC ramps up with IREF from a source on VCC (sf, 125 C, 2.625 V).
+One tail unit biased from VB, with IREF of 800 uA and 32 tail units on VB, carries 797.3 to
+809.8 uA over the corners and the box (spec check of ``signoff run signoff/sab.toml``). The
+largest collector-emitter voltage in the cell is 1.351 V (tt, 125 C, 2.625 V), and 1.350 V is
+the largest anywhere while VCC ramps up with IREF from a source on VCC (tt, 125 C, 2.625 V).
 The cell has no logic. It is in the Liberty files as a ``dont_use`` cell with no arc, IREF an
 input and VB an output. With IREF fed 800 uA and VB open, ``make lib`` gives the values below.
 

@@ -78,7 +78,7 @@ The twelve findings of the first review are dispositioned in the table below.
      - sab_ef_x2 driving a library input saturates that input's lower tail.
      - moderate
      - The follower output is level L2 and drives only loads outside the library.
-     - Own level check ``check/levels.tcl`` with the suite levels.test: sab_ef_x2 into an
+     - Own level check ``check/levels.py`` with the suite levels.test: sab_ef_x2 into an
        sab_cml_buf_x1 input fails in SPICE and Verilog, through an ``assign``, through an own
        subcircuit's port, on the Y_N leg and into VB. A follower reaching an input through a
        series rppd passes, and is a listed miss (levels-series-resistor). The case with
@@ -107,10 +107,10 @@ The twelve findings of the first review are dispositioned in the table below.
    * - 11
      - A 250 mV wide L2 window cannot hold at both tt and ss.
      - moderate
-     - L2 window vdd - 1.05 to vdd - 0.85.
-     - ``logic`` on sab_ef_x2 at tt, ss and sf with the L2 window. The soa bench puts the
-       highest 1 at vdd - 0.839 at tt, 25 C, and the lowest 0 at vdd - 1.061 at ss, 125 C,
-       11 mV inside the window at each end (``signoff sim`` on the extracted netlist).
+     - L2 window vdd - 1.05 to vdd - 0.85, since replaced by the derived window of finding 24.
+     - ``logic`` on sab_ef_x2 at tt, ss and sf with the L2 window. With the inputs then driven
+       at VCC and VCC - 0.30 V, the soa bench put the highest 1 at vdd - 0.839 at tt, 25 C, and
+       the lowest 0 at vdd - 1.061 at ss, 125 C (``signoff sim`` on the extracted netlist).
    * - 12
      - The Liberty energy of a constant-current cell is a residual against about 1 pJ of static
        energy.
@@ -362,9 +362,14 @@ The third round of the plan's review raised the findings below. Their figures ar
      - Behind a drawn buffer the follower's 1 sits 866.5 mV below VCC at tt, outside the L2
        window, because every input is driven at exactly VCC.
      - serious
-     - Inputs driven as a real L1 output, and the L2 window derived from the L1 window. Not
-       built yet.
-     - Pending row plan:drive:l1_output.
+     - Every input is driven with a 1 at VCC - 0.05 V and a 0 at VCC - 0.35 V, the L1
+       window's highest 0 is VCC - 0.30 V, and the L2 window (VCC - 1.05 V to VCC - 0.90 V)
+       is the L1 window less the follower's largest and smallest VBE at tt, ss and sf, with
+       10 mV kept at each end.
+     - The L2 level run of ``make lib``, which fails unless the stated window is the derived
+       one and the follower behind the extracted buffer lands inside it at tt, ss and sf
+       (33.6 and 123.0 mV kept at tt, 25.7 mV at the 0 at sf); tests l2-1.1 to l2-5.3; the
+       logic check of sab_ef_x2 at tt, ss and sf.
    * - 25
      - Two ringed latch layouts abutted under one boundary break the ring and template checks.
      - serious
@@ -373,8 +378,16 @@ The third round of the plan's review raised the findings below. Their figures ar
    * - 26
      - The kept SPICE and Verilog readers accept what the level check must refuse.
      - serious
-     - A thin front end of the project's own around KLayout and Yosys. Not built yet.
-     - Pending row plan:check:levels_readers.
+     - The level check reads SPICE with KLayout's ``NetlistSpiceReader`` in a child process and
+       Verilog with Yosys, behind a front end that fails on any reader message, takes line 1
+       as a title unless it starts with ``*``, reads every cell's ``.subckt`` first, flattens
+       only the netlist's own circuits, reads the models with ``read_verilog -lib`` and
+       ``hierarchy -check``, and compares each instance's pins with the cell's ports. It is
+       299 lines, against 1,265 for the former check with its own readers.
+     - levels.test, 49 cases: every former case keeps its verdict, the title-line miss is
+       mended, and a case for each refusal fails (a reader warning, an unknown cell, a cell
+       without a ``.subckt`` or a model, an unquoted include path with a hyphen, an own copy
+       of a library cell, a model without VB, an extra or missing pin, a missing Yosys).
    * - 27
      - The characteriser cost about 5 CPU-minutes for each logic cell and corner, so the full
        release's CI would not fit 48 minutes on two cores.

@@ -11,16 +11,16 @@ namespace eval ::sab::template {
         vb_width vb_center pin_width device_space vcc_typ vcc_slow
         vcc_soa_max temp_soa_min temp_soa_max swing_leg swing_diff_min
         vce_max vbc_fwd_max vbe_cold vbe_typ vbe_hot tail_degen_drop
-        tail_series_drop two_level_vce_min l1_drive l1_out_zero
-        l1_out_one l2_out_zero l2_out_one tail_ua tail_nx degen_ohm
+        tail_series_drop two_level_vce_min l1_drive_zero l1_drive_one
+        l1_out_zero l1_out_one l2_out_zero l2_out_one tail_ua tail_nx degen_ohm
         m5_edge_space tm1_edge_space m5_island_space mim_enclosure
         filter_drop_max input_edge_ps follower_drop
     }
     variable required_names {reserved_layers}
 }
 
-# The file is evaluated in a safe interpreter, so a template can only set
-# values, and every required value must be a number.
+# The template is evaluated in a safe interpreter to keep it to setting
+# values.
 proc ::sab::template::read_file {path} {
     variable required
     variable required_names
@@ -38,6 +38,7 @@ proc ::sab::template::read_file {path} {
             error "template: $path does not evaluate: $message"
         }
         set values [dict create]
+        # Numeric values
         foreach name $required {
             if {![$child eval [list info exists ::sab::template::$name]]} {
                 error "template: $path has no value for $name"
@@ -48,6 +49,7 @@ proc ::sab::template::read_file {path} {
             }
             dict set values $name $value
         }
+        # Layer name lists
         foreach name $required_names {
             if {![$child eval [list info exists ::sab::template::$name]]} {
                 error "template: $path has no value for $name"
@@ -69,7 +71,7 @@ proc ::sab::template::read_file {path} {
     return $values
 }
 
-# Dump for the KLayout checks: one "name value" line each
+# Dump for the KLayout checks
 if {[info exists argv0] && [file tail $argv0] eq "template.tcl"} {
     if {[llength $argv] != 2 || [lindex $argv 0] ne "dump"} {
         puts stderr "usage: tclsh src/template.tcl dump TEMPLATE"

@@ -21,7 +21,7 @@ namespace eval ::sab::template {
     # ------------------------------------------------------------------------
     variable ptap_width        1.00
 
-    # Magic writes pSD this far past the ring's Activ, so past the outline
+    # Magic's pSD past ring Activ
     variable psd_overhang      0.03
 
     # ------------------------------------------------------------------------
@@ -36,14 +36,14 @@ namespace eval ::sab::template {
     # ------------------------------------------------------------------------
     # Supply rails, Metal1, whole width, mirrored about the centre line
     # ------------------------------------------------------------------------
-    # Width from the kit's Metal1 rating of 1 mA per um.
+    # Rail widths from Metal1 rating
     variable m1_ma_per_um      1.0
     variable vee_rail_width    2.00
     variable vcc_rail_width    2.00
     variable vcc_rail_offset   2.30
 
-    # Contacts on the outer ring's side segments keep this gap from the VCC
-    # rails, because a contact under a VCC rail would short VCC to VEE
+    # Outer ring contacts keep this gap from the VCC rails, because a
+    # contact under a VCC rail would short VCC to VEE.
     variable ptap_side_gap     0.30
 
     # ------------------------------------------------------------------------
@@ -60,18 +60,18 @@ namespace eval ::sab::template {
     # ------------------------------------------------------------------------
     # Local supply filter, Metal5 to TopMetal1 over the cell
     # ------------------------------------------------------------------------
-    # The cells reserve these layers for the filter capacitor, and a block
-    # routes on Metal1 to Metal4 only.  The edge spaces are half the
-    # spacing rules of wide Metal5 (Mn.f) and of TopMetal1 (TM1.b, rounded
-    # up), so plates of abutting cells and rows stay apart.
+    # These layers are reserved for the filter capacitor, and a block routes
+    # on Metal1 to Metal4 only. The edge spaces are half the spacing of wide
+    # Metal5 (Mn.f) and of TopMetal1 (TM1.b, rounded up) to keep plates of
+    # abutting cells and rows apart.
     variable reserved_layers   {Metal5 TopVia1 TopMetal1}
     variable m5_edge_space     0.30
     variable tm1_edge_space    0.85
     variable m5_island_space   0.30
     variable mim_enclosure     0.60
 
-    # Largest drop of a load branch filter at its highest resistance,
-    # 10 mV inside the lowest 1 of the L1 window
+    # The load branch filter drops at most this much at its highest
+    # resistance, which keeps 10 mV inside the lowest 1 of the L1 window.
     variable filter_drop_max   0.040
 
     # ------------------------------------------------------------------------
@@ -106,13 +106,16 @@ namespace eval ::sab::template {
     # ------------------------------------------------------------------------
     # Port levels, V below VCC
     # ------------------------------------------------------------------------
-    # L1 inputs are driven between VCC - l1_drive and VCC.  Outputs are
-    # judged by their highest 0 and lowest 1; L2 is the follower's output.
-    variable l1_drive          0.30
-    variable l1_out_zero       0.25
+    # Inputs are driven as an L1 output at its lowest allowed 1, with the
+    # nominal swing below it. The L2 window is the L1 window less the
+    # follower's largest and smallest VBE at tt, ss and sf, with 10 mV kept
+    # at each end, and the L2 level run fails on any other value.
+    variable l1_drive_zero     0.35
+    variable l1_drive_one      0.05
+    variable l1_out_zero       0.30
     variable l1_out_one        0.05
     variable l2_out_zero       1.05
-    variable l2_out_one        0.85
+    variable l2_out_one        0.90
 
     # ------------------------------------------------------------------------
     # Tail unit
@@ -124,10 +127,10 @@ namespace eval ::sab::template {
     # ------------------------------------------------------------------------
     # Emitter-follower output
     # ------------------------------------------------------------------------
-    # The benches drive every input with linear edges of this length.  The
-    # follower branch filter drops follower_drop at typ and about 8 % more at
-    # res_wcs and 125 C, which the follower sees as forward base-collector
-    # voltage when its input is at VCC.
+    # Bench inputs have linear edges of input_edge_ps. The follower branch
+    # filter drops follower_drop at typ and about 8 % more at res_wcs and
+    # 125 C, and the follower sees this as forward base-collector voltage
+    # while its input is at VCC.
     variable input_edge_ps     20
     variable follower_drop     0.24
 }

@@ -38,8 +38,9 @@ set model_libraries {
 set osdi_models {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
 set cell_ports  {A A_N Y Y_N VB VCC VEE}
 
-# L1 input levels, from vdd - 0.30 to vdd
-set input_swing 0.30
+# L1 input drive, 1 and 0 below vdd
+set input_one  0.05
+set input_zero 0.35
 
 # Bias reference and tail
 set iref_amp     800e-6
@@ -339,10 +340,10 @@ proc rated_load {corner factor} {
 
 # Settled swing at the rated toggle
 proc swing_deck {corner factor} {
-    global period edge periods settled input_swing
+    global period edge periods settled input_one input_zero
     set load [rated_load $corner $factor]
-    set high [corner_setting $corner vdd]
-    set low [expr {$high - $input_swing}]
+    set high [expr {[corner_setting $corner vdd] - $input_one}]
+    set low [expr {[corner_setting $corner vdd] - $input_zero}]
     set width [expr {$period / 2 - $edge}]
     set stop [expr {$periods * $period}]
     set from [expr {($periods - $settled) * $period}]
@@ -370,12 +371,12 @@ print swing_mv
 
 # Delay of one input edge. A 20-80 % transition is 60 % of a straight ramp.
 proc delay_deck {corner sense} {
-    global makefile input_swing
+    global makefile input_one input_zero
     set slew [expr {[make_variable $makefile DATASHEET_SLEW_NS] * 1e-9}]
     set load [expr {[make_variable $makefile DATASHEET_LOAD_PF] * 1e-12}]
     set ramp [expr {$slew / 0.6}]
-    set high [corner_setting $corner vdd]
-    set low [expr {$high - $input_swing}]
+    set high [expr {[corner_setting $corner vdd] - $input_one}]
+    set low [expr {[corner_setting $corner vdd] - $input_zero}]
     set middle [expr {($low + $high) / 2}]
     set start 20e-12
     set stop 2e-9
@@ -415,13 +416,14 @@ print out_swing_mv
 
 # Standing power of one input state
 proc power_deck {corner state} {
-    global input_swing
+    global input_one input_zero
     set vdd [corner_setting $corner vdd]
-    set low [expr {$vdd - $input_swing}]
+    set high [expr {$vdd - $input_one}]
+    set low [expr {$vdd - $input_zero}]
     if {$state eq "true"} {
-        lassign [list $vdd $low] true_level false_level
+        lassign [list $high $low] true_level false_level
     } else {
-        lassign [list $low $vdd] true_level false_level
+        lassign [list $low $high] true_level false_level
     }
     set text [deck_head $corner "standing power at $corner, state $state"]
     append text [format "va  A   0 %.6g\nvan A_N 0 %.6g\n" $true_level $false_level]
@@ -438,7 +440,7 @@ print power_uw
 
 # Admittance of VB, driven by a unit AC source in series with the fixture
 proc bias_deck {corner} {
-    global bias_frequency input_swing
+    global bias_frequency input_one input_zero
     set vdd [corner_setting $corner vdd]
     set text [deck_head $corner "VB admittance at $corner"]
     set lines {}
@@ -450,7 +452,7 @@ proc bias_deck {corner} {
     }
     set text [join $lines \n]
     append text "vac vb_pin VB dc 0 ac 1\n"
-    append text [format "va  A   0 %.6g\nvan A_N 0 %.6g\n" $vdd [expr {$vdd - $input_swing}]]
+    append text [format "va  A   0 %.6g\nvan A_N 0 %.6g\n" [expr {$vdd - $input_one}] [expr {$vdd - $input_zero}]]
     append text [string map [list @frequency [format %g $bias_frequency]] {
 .control
 ac lin 1 @frequency @frequency

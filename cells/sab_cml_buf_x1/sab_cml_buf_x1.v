@@ -19,8 +19,8 @@ module sab_cml_buf_x1 (A, A_N, VB, Y, Y_N);
   // (A => Y): cell_rise and cell_fall at index_1 0.012 ns (row 1), index_2 0.015 pF (column 2)
   // (A_N => Y_N): cell_rise and cell_fall at index_1 0.012 ns (row 1), index_2 0.015 pF (column 2)
   specify
-    (A   => Y)   = (5.780, 6.220);
-    (A_N => Y_N) = (5.760, 6.210);
+    (A   => Y)   = (5.780, 6.230);
+    (A_N => Y_N) = (5.760, 6.220);
   endspecify
 
 endmodule

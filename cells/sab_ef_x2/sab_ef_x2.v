@@ -21,8 +21,8 @@ module sab_ef_x2 (A, A_N, VB, Y, Y_N);
   // (A => Y): cell_rise and cell_fall at index_1 0.012 ns (row 2), index_2 0.05 pF (column 8)
   // (A_N => Y_N): cell_rise and cell_fall at index_1 0.012 ns (row 2), index_2 0.05 pF (column 8)
   specify
-    (A   => Y)   = (2.440, 4.950);
-    (A_N => Y_N) = (2.430, 4.950);
+    (A   => Y)   = (2.440, 4.960);
+    (A_N => Y_N) = (2.440, 4.960);
   endspecify
 
 endmodule

@@ -85,12 +85,14 @@ their own: two 300 ohm rppd in parallel from VCC to VCCF, which drop 0.24 V at t
 30 by 22.68 um cmim over the cell.
 
 An L2 output must never drive a library input, because a second level shift saturates the
-lower tail of the cell behind it. `tclsh check/levels.tcl NETLIST` reads a structural SPICE or
-Verilog netlist, takes the port directions from `cells/NAME/NAME.v`, and fails when an
-sab_ef_x2 output reaches the input of any library cell, through hierarchy and renamed nets. A
-netlist that it cannot read also fails. It does not follow a net through a kit device or a
-block outside the library, and it reads a SPICE title line as a statement (both listed in
-`tests/misses.txt`).
+lower tail of the cell behind it. `python3 check/levels.py NETLIST` reads a structural SPICE
+netlist through KLayout's netlist reader or a Verilog netlist through Yosys, takes the port
+directions from `cells/NAME/NAME.v`, and fails when an sab_ef_x2 output reaches any input of a
+library cell (VB included), through hierarchy, `assign` and renamed ports. The first line of a
+SPICE netlist is its title unless it starts with `*`. A netlist also fails when a reader refuses
+it or warns about it, when it uses `.include`, or when it defines its own copy of a library
+cell. The check does not follow a net through a kit device or a block outside the library
+(listed in `tests/misses.txt`).
 
 ## 5. Supply current
 
@@ -101,12 +103,13 @@ rated 50 fF on each output. The specification allows 10 %, with a stretch goal o
 
 | Corner | sab_cml_buf_x1, share | sab_cml_buf_x1, peak to peak | sab_ef_x2, share | sab_ef_x2, peak to peak |
 |---|---|---|---|---|
-| tt | 5.46 % | 44.0 uA | 1.37 % | 21.9 uA |
-| ss | 3.44 % | 27.6 uA | 1.29 % | 20.6 uA |
-| sf | 4.75 % | 38.3 uA | 1.64 % | 26.3 uA |
+| tt | 5.48 % | 44.1 uA | 1.37 % | 22.0 uA |
+| ss | 3.50 % | 28.1 uA | 1.30 % | 20.8 uA |
+| sf | 4.82 % | 38.9 uA | 1.65 % | 26.4 uA |
 
-The buffer's bench gives 34.2 % (273 uA) at tt without its filter. The follower's bench gives
-26.6 % (428 uA) at tt with its filter shrunk to a 2 by 0.5 um rppd (100 ohm) and a 3 by 3 um
+With the inputs then driven at VCC and VCC - 0.30 V, the buffer's bench gave 34.2 % (273 uA)
+at tt without its filter, and the follower's bench gave 26.6 % (428 uA) at tt with its filter
+shrunk to a 2 by 0.5 um rppd (100 ohm) and a 3 by 3 um
 cmim, on the schematic (`signoff sim signoff/sab.toml sab_ef_x2 --schematic`).
 
 ## 6. Characterisation
@@ -175,6 +178,18 @@ kept, gave 18.6 fF at 100 MHz and 3.6 fF at 1 GHz, and a 10 mV step gave a charg
 sign, so IREF is stated at the rated 1 GHz.
 The highest rate of sab_ef_x2 is searched with its rated 50 fF on each output, never with a
 library input.
+
+Every input, in the benches and in `levels`, is driven with a 1 at VCC - 0.05 V and a 0 at
+VCC - 0.35 V, as an L1 output at its lowest allowed 1 would drive it. The L1 output window runs from
+a highest 0 of VCC - 0.30 V to a lowest 1 of VCC - 0.05 V. `char/l2_levels.tcl`, part of
+`make lib`, derives the L2 window from it and the follower's VBE at tt, ss and sf: its lowest 1
+is VCC - 0.05 V less the largest VBE and its highest 0 is VCC - 0.30 V less the smallest, each
+with 10 mV kept and rounded out to 10 mV, which gives VCC - 0.90 V and VCC - 1.05 V. It fails
+when `tech/template.tcl` or `signoff/sab.toml` states another window, or when the extracted
+sab_ef_x2 behind the extracted sab_cml_buf_x1 lands outside it at any of the three corners. It
+writes those levels, with the levels at every point of the box, to `lib/sab_l2_levels.txt`
+for the datasheet. The window holds at the three corners only, because VBE moves by about
+150 mV over the box.
 
 The committed views in lib/ are copies made by `make views`, and the `[[rebuilt]]` check of
 `signoff` compares them with a fresh characterisation. The specify delays of each Verilog
