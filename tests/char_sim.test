@@ -22,12 +22,13 @@ if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
 # Corners, fixture and limits
 # ----------------------------------------------------------------------------
 
-# Corners of signoff/sab.limits.toml
+# Corners of the signoff limits
 set corners {
     tt {sections {hbt_typ res_typ cap_typ mos_tt dio_tt} vdd 2.5   temp 25}
     sf {sections {hbt_wcs res_bcs cap_typ mos_ss dio_ss} vdd 2.375 temp 125}
 }
 
+# PDK model libraries by kind
 set model_libraries {
     hbt {cornerHBT.lib}
     res {cornerRES.lib}
@@ -38,7 +39,7 @@ set model_libraries {
 set osdi_models {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
 set cell_ports  {A A_N Y Y_N VB VCC VEE}
 
-# L1 input drive, 1 and 0 below vdd
+# L1 input levels below vdd
 set input_one  0.05
 set input_zero 0.35
 
@@ -46,34 +47,34 @@ set input_zero 0.35
 set iref_amp     800e-6
 set mirror_ratio 1.0
 
-# Rated toggle and its settled window
+# Rated toggle and settled window
 set period  1e-9
 set edge    20e-12
 set periods 6
 set settled 2
 
-# Swing floor and the load step that must miss it
+# Swing floor and overload step
 set swing_floor 0.5
 set load_step   1.2
 
-# The hand figure leaves out base currents and the mirror's error, each
-# under 1 %, and 5 % still fails a factor of 2, a unit prefix or a lost
-# VCC factor. The delays differ by about 7 % between rise and fall at the
-# datasheet point, so 3 % fails a swapped pair as well as a factor of 2.
+# The hand power figure omits base currents and mirror error (under 1 %
+# each), and 5 % still catches a factor of 2, a unit prefix or a lost VCC
+# factor. Rise and fall differ by about 7 % at the datasheet point, so 3 %
+# catches a swapped pair as well as a factor of 2.
 set power_hand_tolerance 0.05
 set power_op_tolerance   0.01
 set delay_tolerance      0.03
 
-# VB capacitance by a small-signal admittance at a frequency well below
-# the tail's poles, against Liberty's charge over a 10 mV step. The two
-# definitions agree to a few percent, and 20 % still fails a factor of 2.
+# VB is measured by its small-signal admittance well below the tail's poles,
+# while Liberty uses the charge of a 10 mV step. These agree to a few
+# percent, and 20 % still catches a factor of 2.
 set bias_frequency          100e6
 set bias_capacitance_tolerance 0.20
 
-# IREF's admittance falls with frequency, so Liberty takes it at 1 GHz.  A
-# unit current into the pin gives the same admittance as Liberty's unit
-# voltage to within rounding.  A 1 mV sine in the time domain reads about
-# 9 % lower at tt (3.28 against 3.58 fF), and 20 % still fails a factor of 2.
+# Liberty takes the IREF capacitance at 1 GHz because its admittance falls
+# with frequency. A unit current drive matches Liberty's unit voltage within
+# rounding. The 1 mV time-domain sine reads about 9 % low at tt (3.28
+# against 3.58 fF), and 20 % still catches a factor of 2.
 set iref_ac_tolerance   0.02
 set iref_sine_tolerance 0.20
 
@@ -102,6 +103,7 @@ proc finite_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
+# Positive Makefile variable
 proc make_variable {path name} {
     set text [read_text $path Makefile]
     if {![regexp -line "^\\s*$name\\s*:?=\\s*(\\S+)\\s*\$" $text -> value]
@@ -111,7 +113,7 @@ proc make_variable {path name} {
     return $value
 }
 
-# Subcircuit ports, in any order
+# Subcircuit ports in any order
 proc subckt_ports {path name expected} {
     set text [read_text $path "extracted netlist"]
     regsub -all {\n\+} $text " " text
@@ -135,10 +137,10 @@ proc subckt_ports {path name expected} {
 
 source [file join $root char liberty_tables.tcl]
 
-# Reads are kept by path and time stamp, because each one starts Python
+# Reads are cached by path and time stamp because each one starts Python.
 set liberty_reads [dict create]
 
-# One cell of a Liberty file, with the units of the file in s, F and W
+# Liberty cell with SI units
 proc read_liberty {path {name ""}} {
     if {$name eq ""} {
         set name $::cell
@@ -166,6 +168,7 @@ proc read_liberty {path {name ""}} {
     return $liberty
 }
 
+# Scaled Liberty number
 proc liberty_number {attributes name where scale} {
     if {![dict exists $attributes $name]} {
         error "$where has no single $name"
@@ -177,7 +180,7 @@ proc liberty_number {attributes name where scale} {
     expr {$value * $scale}
 }
 
-# Capacitance attribute of a pin in farads
+# Pin capacitance in farads
 proc pin_capacitance {liberty pin name} {
     set where "pin $pin of [dict get $liberty where]"
     if {![dict exists $liberty cell pins $pin]} {
@@ -205,7 +208,7 @@ proc leakage_power {liberty} {
     return $states
 }
 
-# Index of a grid within a relative 1e-9 of a value, both scaled to SI
+# Grid index, relative 1e-9 match
 proc index_position {indices scale value unit what} {
     set point [expr {$value * $unit}]
     set found [lsearch -all [lmap index $indices {
@@ -218,7 +221,7 @@ proc index_position {indices scale value unit what} {
     return [lindex $found 0]
 }
 
-# Delay table entry in seconds, at a slew in ns and a load in pF
+# Delay entry, ns and pF
 proc delay_entry {liberty pin related table slew load} {
     set where "pin $pin of [dict get $liberty where]"
     set found {}
@@ -288,7 +291,7 @@ proc lib_path {corner} {
     file join $::lib_dir sab_$corner.lib
 }
 
-# Model sections, temperature and supply of a corner
+# Corner models, temperature, supply
 proc model_head {corner title} {
     global pdk_root model_libraries
     set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
@@ -311,8 +314,8 @@ proc model_head {corner title} {
     return $text
 }
 
-# Models, cell and fixture. The reference runs from its own copy of VCC,
-# as in signoff/sab.toml, so that vvcc carries the cell's current alone.
+# The reference runs from its own copy of VCC, as in signoff, so that vvcc
+# carries the cell's current alone.
 proc deck_head {corner title} {
     global extracted cell cell_ports iref_amp
     set vdd [corner_setting $corner vdd]
@@ -333,6 +336,7 @@ proc deck_head {corner title} {
     return $text
 }
 
+# Scaled max_capacitance of Y
 proc rated_load {corner factor} {
     set liberty [read_liberty [lib_path $corner]]
     expr {$factor * [max_capacitance $liberty Y]}
@@ -369,7 +373,8 @@ print swing_mv
     return $text
 }
 
-# Delay of one input edge. A 20-80 % transition is 60 % of a straight ramp.
+# The ramp is the slew over 0.6 because a 20-80 % transition is 60 % of a
+# straight ramp.
 proc delay_deck {corner sense} {
     global makefile input_one input_zero
     set slew [expr {[make_variable $makefile DATASHEET_SLEW_NS] * 1e-9}]
@@ -414,7 +419,7 @@ print out_swing_mv
     return $text
 }
 
-# Standing power of one input state
+# Standing power per input state
 proc power_deck {corner state} {
     global input_one input_zero
     set vdd [corner_setting $corner vdd]
@@ -438,7 +443,7 @@ print power_uw
     return $text
 }
 
-# Admittance of VB, driven by a unit AC source in series with the fixture
+# VB admittance by series source
 proc bias_deck {corner} {
     global bias_frequency input_one input_zero
     set vdd [corner_setting $corner vdd]
@@ -464,9 +469,9 @@ print bias_cap_ff
     return $text
 }
 
-# The reference alone, IREF fed from ground through the pin node iref_pin
-# and VB open, as the characteriser measures it.  The feed is held by a
-# large capacitor unless held is 0.
+# The reference is simulated alone, as in characterisation, with IREF fed
+# from ground through iref_pin and VB open. A 1 uF capacitor holds the feed
+# unless held is 0.
 proc reference_head {corner title {held 1}} {
     global extracted iref_amp
     set vdd [corner_setting $corner vdd]
@@ -483,9 +488,7 @@ proc reference_head {corner title {held 1}} {
     return $text
 }
 
-# IREF driven by a 1 mV sine at 1 GHz in series with its feed: the current
-# in quadrature with the pin's voltage over the last two periods, in the
-# time domain, against Liberty's figure from the AC admittance
+# IREF sine response, time domain
 proc iref_sine_deck {corner} {
     set text [reference_head $corner "IREF sine response at $corner"]
     append text "vsig iref_pin IREF sin(0 1m 1e9)\n"
@@ -507,8 +510,7 @@ print iref_sine_ff
     return $text
 }
 
-# A unit AC current into IREF beside its feed: the pin's impedance, turned
-# into the capacitance of its admittance at 1 GHz
+# IREF admittance by unit current
 proc iref_current_deck {corner} {
     set text [reference_head $corner "IREF driven by current at $corner" 0]
     append text "vfeed iref_pin IREF 0\niac 0 iref_pin dc 0 ac 1\n"
@@ -524,7 +526,7 @@ print iref_ac_ff
     return $text
 }
 
-# Standing power of the reference from its operating point
+# Reference standing power
 proc reference_power_deck {corner} {
     set vdd [corner_setting $corner vdd]
     set text [reference_head $corner "reference standing power at $corner"]
@@ -540,7 +542,7 @@ print power_uw
     return $text
 }
 
-# OSDI models, loaded before the deck
+# OSDI models before the deck
 proc spiceinit_text {} {
     global pdk_root osdi_models
     set folder [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi]
@@ -559,7 +561,7 @@ proc spiceinit_text {} {
 # Runs
 # ----------------------------------------------------------------------------
 
-# Background start, so that the runs overlap
+# Overlapping background runs
 proc start_run {deck {simulator ngspice}} {
     if {[auto_execok $simulator] eq ""} {
         error "$simulator is not on the PATH"
@@ -585,9 +587,8 @@ proc start_run {deck {simulator ngspice}} {
     return [list $folder $channel]
 }
 
-# Waits for the run, removes its folder and returns what ngspice printed.
-# ngspice leaves batch mode with status 0 after most errors, so its output
-# is searched for them as well.
+# The output is also searched for errors because ngspice leaves batch mode
+# with status 0 after most of them.
 proc finish_run {run} {
     lassign $run folder channel
     try {
@@ -633,6 +634,7 @@ proc disagreement {label value reference tolerance unit} {
             $value $unit $reference $unit [expr {100 * $off}] [expr {100 * $tolerance}]
 }
 
+# Decks and printed figures
 set plan {
     swing_tt       {swing_deck tt 1.0}            swing_mv
     swing_tt_over  {swing_deck tt $load_step}     swing_mv
@@ -648,6 +650,7 @@ set plan {
     reference_tt   {reference_power_deck tt}      power_uw
 }
 
+# Start all, then collect
 set started [clock milliseconds]
 set results [dict create]
 set running [dict create]
@@ -668,6 +671,7 @@ dict for {name entry} $running {
 }
 set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 
+# One figure of a run
 proc figure {name key} {
     lassign [dict get $::results $name] status values
     if {$status ne "done"} {
@@ -696,8 +700,7 @@ test char_sim-1.3 {the tt and sf Liberty files are read} -body {
     return read
 } -result read
 
-# make_variable takes positive numbers only, and delay_entry fails a point
-# off the grid
+# Two arcs, two tables each
 test char_sim-1.4 {the datasheet point lies on every tt delay grid of the cell} -body {
     set liberty [read_liberty [lib_path tt]]
     set slew [make_variable $makefile DATASHEET_SLEW_NS]
@@ -753,7 +756,7 @@ test char_sim-1.11 {a Verilog model without the arc fails} -body {
     }
 } -returnCodes error -match glob -result {* has no single (A => Y) delay}
 
-# Liberty text in a file of its own
+# Temporary Liberty file
 proc bare_liberty {text} {
     close [file tempfile path sab_char_sim.lib]
     write_text $path $text
@@ -792,8 +795,8 @@ test char_sim-1.14 {a non-numeric max_capacitance fails} -body {
     }
 } -returnCodes error -match glob -result {max_capacitance of pin Y of *.lib is no number: '0.5o'}
 
-# A relative 2e-9 off the slew index is just past the tolerance, 5e-10 is
-# within it
+# A relative 2e-9 off the slew index is just past the 1e-9 tolerance, and
+# 5e-10 is within it.
 test char_sim-1.15 {a point just off the delay grid fails} -body {
     set slew [make_variable $makefile DATASHEET_SLEW_NS]
     set load [make_variable $makefile DATASHEET_LOAD_PF]
@@ -808,6 +811,7 @@ test char_sim-1.15 {a point just off the delay grid fails} -body {
 # max_capacitance at the rated rate
 # ----------------------------------------------------------------------------
 
+# Empty when the swing passes
 proc swing_check {name corner factor meets} {
     set swing [figure $name swing_mv]
     set floor [expr {$::swing_floor * 1e3}]
@@ -853,10 +857,9 @@ test char_sim-2.5 {sf misses 500 mV at 1.2 times max_capacitance} -body {
 # Standing power at tt
 # ----------------------------------------------------------------------------
 
-# VCC reaches the cell only through the filter rsil, the two loads and the
-# pair's collectors, so in either state it carries the tail current and
-# nothing else. The reference hangs on its own copy of VCC and the pair's
-# base current comes from the input sources.
+# Only the tail current is counted because VCC reaches the cell through
+# just the filter rsil, the two loads and the pair's collectors. The
+# reference has its own VCC copy and the inputs supply the base current.
 proc hand_power {corner} {
     global iref_amp mirror_ratio
     set vdd        [corner_setting $corner vdd]
@@ -914,6 +917,7 @@ proc simulated_delay {sense} {
     figure $name delay_ps
 }
 
+# Liberty delay at datasheet point
 proc lib_delay {table} {
     global makefile
     delay_entry [read_liberty [lib_path tt]] Y A $table \
@@ -961,8 +965,8 @@ proc lib_capacitance {corner pin} {
     pin_capacitance [read_liberty [lib_path $corner]] $pin capacitance
 }
 
-# The datasheet point must be no lighter than one sab_cml_buf_x1 input
-# plus 5 fF of wire at any corner, so that no figure is taken light.
+# The datasheet load must cover one sab_cml_buf_x1 input plus 5 fF of wire
+# at any corner, so that no figure is taken light.
 proc lighter_corners {} {
     global makefile
     set point [expr {[make_variable $makefile DATASHEET_LOAD_PF] * 1e-12}]
@@ -986,7 +990,7 @@ test char_sim-6.1 {the datasheet load covers the rated load at every corner} -bo
 # VB capacitance at tt
 # ----------------------------------------------------------------------------
 
-# bias_deck opens the fifth port of xdut, which must be VB in the netlist
+# bias_deck opens the fifth port of xdut, which must be VB in the netlist.
 test char_sim-5.1 {the VB deck opens the netlist's own VB port} -body {
     set ports [subckt_ports [file join $extracted $cell.spice] $cell $cell_ports]
     set instance [lsearch -inline -regexp [split [bias_deck tt] \n] {^xdut }]
@@ -1009,6 +1013,7 @@ test char_sim-5.3 {half or twice the Liberty VB capacitance is told apart} -body
 # Bias reference at tt
 # ----------------------------------------------------------------------------
 
+# IREF capacitance or reference power
 proc reference_figure {corner what} {
     set liberty [read_liberty [lib_path $corner] sab_bias_ref]
     set where "sab_bias_ref of [dict get $liberty where]"
@@ -1027,8 +1032,8 @@ proc reference_figure {corner what} {
 }
 
 # The helper's collector carries the bleed current and the reference's base
-# current, under 1 %.  VB is one VBE of the reference at 0.8 mA (0.87 V at
-# 25 C) over the 0.2 V of its degeneration, and the bleed is 2603 ohm.
+# current (under 1 %). VB is one VBE at 0.8 mA (0.87 V at 25 C) over the
+# 0.2 V of degeneration, and the bleed is 2603 ohm.
 proc hand_reference_power {corner} {
     set vdd [corner_setting $corner vdd]
     expr {$vdd * (0.87 + 0.20) / 2603.0}
