@@ -119,7 +119,7 @@ check: $(GDS)
 	done
 
 test: extract
-	tclsh tests/all.tcl
+	tclsh tests/all.tcl -j $(JOBS)
 
 signoff: cells
 	signoff run signoff/sab.toml

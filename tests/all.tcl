@@ -54,12 +54,59 @@ set broken {}
 set failures {}
 set misses_seen {}
 
+# Suites run at most $workers at once, the largest files first, since
+# they tend to run longest.  Each suite's output is read whole and judged
+# in name order below.
+set workers 1
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-j"
+        && [string is integer -strict [lindex $argv 1]] && [lindex $argv 1] > 0} {
+    set workers [lindex $argv 1]
+} elseif {[llength $argv] > 0} {
+    puts "usage: tclsh tests/all.tcl ?-j N?"
+    exit 2
+}
+
+proc start_suite {suite} {
+    global tests_dir running
+    set command [list [info nameofexecutable] [file join $tests_dir all.tcl] --suite $suite]
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0
+    set running($channel) [list $suite ""]
+    fileevent $channel readable [list suite_output $channel]
+}
+
+proc suite_output {channel} {
+    global running results done
+    lassign $running($channel) suite text
+    append text [read $channel]
+    if {![eof $channel]} {
+        set running($channel) [list $suite $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    unset running($channel)
+    dict set results $suite [list $status $text]
+    incr done
+}
+
 set suites [lsort [glob -nocomplain -directory $tests_dir *.test]]
+set queue [lsort -command {apply {{a b} {expr {[file size $b] - [file size $a]}}}} $suites]
+set results [dict create]
+set done 0
+array set running {}
+while {[llength $queue] > 0 || [array size running] > 0} {
+    while {[array size running] < $workers && [llength $queue] > 0} {
+        set queue [lassign $queue suite]
+        start_suite $suite
+    }
+    vwait done
+}
+
 foreach suite $suites {
     set label [file tail $suite]
-    set command [list [info nameofexecutable] [file join $tests_dir all.tcl] \
-            --suite $suite]
-    set status [catch {exec {*}$command 2>@1} output]
+    lassign [dict get $results $suite] status output
+    set output [string trimright $output \n]
     set lines [split $output \n]
 
     set counts [dict create Passed 0 Skipped 0 Failed 0]

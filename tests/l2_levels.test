@@ -8,6 +8,10 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char l2_levels.tcl]
 
+close [file tempfile work sab_l2_levels]
+file delete $work
+file mkdir $work
+
 # Template windows, V below VCC
 set window {
     l1_drive_zero 0.35 l1_drive_one 0.05 l1_out_zero 0.30 l1_out_one 0.05
@@ -119,7 +123,7 @@ test l2-3.4 {a 0 just above the window} -body {
 test l2-4.1 {missing extracted netlists} -body {
     ::sab::levels::main [list --extracted [file join $root build no_such_folder] \
             --config [file join $root signoff sab.toml] --template [file join $root tech template.tcl] \
-            --work [makeDirectory l2_missing] --out [file join [temporaryDirectory] l2_missing.txt]]
+            --work [file join $work missing] --out [file join $work missing.txt]]
 } -returnCodes error -match glob -result "extracted netlist */no_such_folder/sab_cml_buf_x1.spice is missing*"
 
 test l2-4.2 {a simulator that gives no number} -setup {
@@ -128,7 +132,7 @@ test l2-4.2 {a simulator that gives no number} -setup {
 } -body {
     ::sab::levels::main [list --config [file join $root signoff sab.toml] \
             --template [file join $root tech template.tcl] --extracted [file join $root build extracted] \
-            --work [makeDirectory l2_garbled] --out [file join [temporaryDirectory] l2_garbled.txt]]
+            --work [file join $work garbled] --out [file join $work garbled.txt]]
 } -cleanup {
     set ::sab::char::simulator $saved
 } -returnCodes error -match glob -result "*'buffer_one' gives 'n/a', which is no number*"
@@ -186,4 +190,5 @@ test l2-5.3 {follower's swing against the nominal swing} -body {
     return $off
 } -result {}
 
+file delete -force $work
 cleanupTests

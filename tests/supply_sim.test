@@ -211,8 +211,10 @@ proc simulate {pdk_root simulator} {
     }
 }
 
+# A peak to peak of zero means that the bench stopped toggling, and two
+# zeros must not agree
 proc agrees {expected actual} {
-    expr {abs($actual - $expected) <= $::tolerance * abs($expected)}
+    expr {$expected > 0 && abs($actual - $expected) <= $::tolerance * $expected}
 }
 
 # ----------------------------------------------------------------------------
