@@ -398,7 +398,50 @@ The third round of the plan's review raised the findings below. Their figures ar
      - The cost report of ``make lib`` and the CI stage times, both in "sable-pair CI and
        characterisation cost", sections 2 and 3.
 
-7. Not examined
+7. Findings of the drive and level repairs
+==========================================
+
+Driving every input as a real L1 output and reading netlists through KLayout and Yosys raised
+the findings below. The figures come from ``signoff run signoff/sab.toml``, ``make lib`` and the
+CI runs of commits 01d3fdc and aa29a67 on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 28
+     - With the new drive, the operating point of the buffer's soa bench at sf, 125 C and
+       2.375 V failed. The plain Newton start ran the HBTs' self-heating to NaN, and neither
+       gmin nor source stepping recovered, so three rows gave no value.
+     - serious
+     - The DC benches start from gmin stepping (``.option noopiter``), as the characteriser's
+       decks already did. The same deck then converges, with 560.2 mV of settled swing, the
+       least of the box.
+     - buf_x1_vce, buf_x1_vbc and buf_x1_swing_box at every box point.
+   * - 29
+     - With the new drive, dynamic gmin stepping fails in every characterisation deck of
+       sab_cml_buf_x1 at tt and of sab_ef_x2 at ss, which fall back to true gmin stepping.
+       The first timing deck of the buffer at tt takes 3.3 CPU-seconds, against 2.4 with the
+       former drive and 2.2 with a plain Newton start, with the same results to six digits.
+     - minor
+     - None yet. Characterisation takes 214.2 CPU-seconds pinned to two cores (35.7 for each
+       logic cell and corner), against 157.7 before, still inside the 45 of the budget.
+     - The cost report of ``make lib`` in each CI run.
+   * - 30
+     - The level check through KLayout and Yosys starts three or four processes for each
+       netlist, so levels.test takes 24 s where the former check took 0.5 s, and the tests
+       stage grew to 148.5 s pinned to two cores, past its 2 minutes.
+     - moderate
+     - The suites run on JOBS workers, largest file first.
+     - The tests stage of each CI run, in "sable-pair CI and characterisation cost",
+       section 3.
+
+8. Not examined
 ===============
 
 No review examined the routed block's power grid beyond a small placement, or the CI time

@@ -45,11 +45,11 @@ The stages of the build are listed below.
 | cells | builds every cell: GDS in build/gds, LEF in build/lef |
 | lef | the LEF views only |
 | extract | builds the cells and writes build/extracted/NAME.spice with `signoff extract` |
-| lib | characterises the extracted cells into build/lib/sab_CORNER.lib, with the CPU cost of each cell and corner in build/lib/sab_char_cost.txt |
+| lib | characterises the extracted cells into build/lib/sab_CORNER.lib, with the CPU cost of each cell and corner in build/lib/sab_char_cost.txt, and writes the L2 levels to build/lib/sab_l2_levels.txt |
 | views | copies the built LEF and Liberty views to the committed lef/ and lib/ |
 | verilog | writes the Verilog models' specify delays from the committed tt Liberty |
 | check | the library's own template and ring checks on the built cells |
-| test | extracts, then runs the tcltest suites, ending in a line `N passed, M failed` |
+| test | extracts, then runs the tcltest suites on JOBS workers, ending in a line `N passed, M failed` |
 | signoff | `signoff run signoff/sab.toml` on the built cells |
 | clean | removes build/ |
 
