@@ -80,13 +80,15 @@ $(NETLIST) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) signof
 
 lib: $(LIB) $(LEVELS)
 
-$(LIB) &: $(NETLIST) $(LEF) $(wildcard char/*.tcl char/*.py) signoff/sab.toml signoff/sab.limits.toml
+CHAR_SOURCES := $(filter-out char/l2_levels.tcl,$(wildcard char/*.tcl char/*.py))
+
+$(LIB) &: $(NETLIST) $(LEF) $(CHAR_SOURCES) signoff/sab.toml signoff/sab.limits.toml
 	tclsh char/char.tcl -j $(JOBS) --out build/lib --work build/char \
 	    --point $(DATASHEET_SLEW_NS),$(DATASHEET_LOAD_PF) \
 	    --point-l2 $(DATASHEET_L2_LOAD_PF)
 
-$(LEVELS): $(NETLIST) char/l2_levels.tcl $(wildcard char/*.tcl char/*.py) src/template.tcl \
-        tech/template.tcl signoff/sab.toml signoff/sab.limits.toml
+$(LEVELS): $(NETLIST) $(wildcard char/*.tcl char/*.py) src/template.tcl tech/template.tcl \
+        signoff/sab.toml signoff/sab.limits.toml
 	tclsh char/l2_levels.tcl -j $(JOBS) --out $@ --work build/l2
 
 # ----------------------------------------------------------------------------
