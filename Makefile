@@ -8,7 +8,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT KLAYOUT_PATH
 
-CELLS   := sab_bias_ref sab_cml_buf_x1 sab_ef_x2
+CELLS   := sab_bias_ref sab_cml_buf_x1 sab_ef_x2 sab_cml_latch_x1
 CORNERS := tt ss sf
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl
 NPN     := build/npn/npn13G2_nx1.gds build/npn/npn13G2_nx2.gds

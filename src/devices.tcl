@@ -297,6 +297,12 @@ proc ::sab::devices::tail_unit {template placement prefix width_um collector_l d
     ::sab::draw::rect m1 [expr {$side_x - 0.25}] $c_y1 [expr {$side_x + 0.25}] [expr {$rc_y + 0.15}]
     ::sab::draw::rect m1 [expr {$side_x - 0.25}] [expr {$rc_y - 0.15}] $rc_x [expr {$rc_y + 0.15}]
 
+    # The Metal2 head of an rppd narrower than 0.8 um is under the Metal2
+    # area rule (M2.d), so it takes the pad of a 1 um head
+    if {$width_um < 0.8} {
+        ::sab::draw::rect m2 {*}[dict get $rc bottom]
+    }
+
     return [dict merge $unit [dict create collector_resistor $rc]]
 }
 
@@ -337,8 +343,9 @@ proc ::sab::devices::drop_to_vee {template r} {
 
 # The Metal5 plate is the filtered node, reached by the caller's via stack.
 # The TopMetal1 plate is strapped to a Metal5 island over the lower VEE rail
-# at vee_x.
-proc ::sab::devices::filter_cap {template width vee_x} {
+# at vee_x.  A cell with two filters gives each its span of x, which
+# includes the Metal5 edge space on both sides.
+proc ::sab::devices::filter_cap {template width vee_x {name XCF} {span {}}} {
     set height   [dict get $template site_height]
     set m5_edge  [dict get $template m5_edge_space]
     set tm1_edge [dict get $template tm1_edge_space]
@@ -354,8 +361,12 @@ proc ::sab::devices::filter_cap {template width vee_x} {
 
     # Capacitor in 0.01 um steps
     set plate_y1 [expr {$island_top + [dict get $template m5_island_space]}]
-    set x1 [expr {$m5_edge + $enclosure}]
-    set x2 [expr {$width - $m5_edge - $enclosure}]
+    if {$span eq ""} {
+        set span [list 0 $width]
+    }
+    lassign $span span_x1 span_x2
+    set x1 [expr {$span_x1 + $m5_edge + $enclosure}]
+    set x2 [expr {$span_x2 - $m5_edge - $enclosure}]
     set y1 [expr {$plate_y1 + $enclosure}]
     set y2 [expr {$height - $m5_edge - $enclosure}]
     set w [expr {floor(($x2 - $x1) * 100 + 1e-6) / 100.0}]
@@ -367,7 +378,7 @@ proc ::sab::devices::filter_cap {template width vee_x} {
         set w 30.0
     }
     set l [expr {floor(($y2 - $y1) * 100 + 1e-6) / 100.0}]
-    set cap [cmim XCF [expr {$x1 + $w / 2.0}] [expr {$y1 + $l / 2.0}] $w $l]
+    set cap [cmim $name [expr {$x1 + $w / 2.0}] [expr {$y1 + $l / 2.0}] $w $l]
 
     # TopMetal1 strap to top plate
     lassign [dict get $cap top] - top_y1 - -
@@ -375,10 +386,11 @@ proc ::sab::devices::filter_cap {template width vee_x} {
     return $cap
 }
 
-# The rsil's poly must stay 0.49 um from the tail's pSD, because its
-# salicide block reaches 0.18 um past the poly and must stay 0.31 um from
-# pSD (Rsil.e, EXTB.c).
-proc ::sab::devices::supply_filter {template width placement tail ref sizing strip_x1 stack_x min_ff} {
+# The rsil's poly must stay 0.49 um from the pSD of the device under it
+# (tail), because its salicide block reaches 0.18 um past the poly and must
+# stay 0.31 um from pSD (Rsil.e, EXTB.c).  A device that ends further than
+# that to the rsil's left does not bound its length.
+proc ::sab::devices::supply_filter {template width placement tail ref sizing strip_x1 stack_x min_ff {span {}}} {
     set w [dict get $sizing w_um]
     set l [dict get $sizing l_um]
 
@@ -390,15 +402,16 @@ proc ::sab::devices::supply_filter {template width placement tail ref sizing str
 
     # rsil head at strip top
     set center [expr {$strip_top - 0.305 - $l / 2.0}]
-    lassign [dict get [dict get $tail npn] psd] - - - psd_top
-    if {$center - $l / 2.0 - 0.35 < $psd_top + 0.49} {
-        error "devices: a filter rsil $l um long does not fit between the tail and VCCL"
-    }
     set footprint [rsil_footprint $w $l]
     lassign [dict get $placement $ref] - ref_y - ref_h
     set rise [expr {round($center / [::sab::grid::phys mfg 1]) - $ref_y - $ref_h / 2}]
     set placement [::sab::grid::relplace $placement RF $footprint -ref $ref -direction right -xy [list 1 $rise]]
-    set resistor [rsil XRF {*}[anchor $placement RF rsil] $w $l]
+    lassign [anchor $placement RF rsil] rf_x rf_y
+    lassign [dict get [dict get $tail npn] psd] - - psd_right psd_top
+    if {$rf_x - $w / 2.0 < $psd_right + 0.49 && $center - $l / 2.0 - 0.35 < $psd_top + 0.49} {
+        error "devices: a filter rsil $l um long does not fit between the tail and VCCL"
+    }
+    set resistor [rsil XRF $rf_x $rf_y $w $l]
     lassign [dict get $resistor top] - - head_x2 -
     ::sab::draw::rect m1 $strip_x1 [expr {$strip_y - 0.4}] $head_x2 $strip_top
     label VCCL c m1
@@ -411,9 +424,100 @@ proc ::sab::devices::supply_filter {template width placement tail ref sizing str
     ::sab::draw::via_stack $jumper_x [expr {$head_y2 - 0.4}] 1 2
 
     # Capacitor, VEE strap centred
-    set capacitor [filter_cap $template $width [expr {$width / 2.0}]]
+    set vee_x [expr {$width / 2.0}]
+    if {$span ne ""} {
+        set vee_x [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+    }
+    set capacitor [filter_cap $template $width $vee_x XCF $span]
     ::sab::sizing::filter_capacitor [dict get $capacitor w] [dict get $capacitor l] $min_ff
     ::sab::draw::via_stack $stack_x $strip_y 1 5
 
     return [dict create placement $placement strip_y $strip_y resistor $resistor capacitor $capacitor]
+}
+
+# ----------------------------------------------------------------------------
+# Emitter-follower pair with its sinks and follower branch filter
+# ----------------------------------------------------------------------------
+
+# Sink, follower, follower, sink from x_sites on.  The followers stand 90
+# steps above the flipped sinks so that all four emitters line up, and
+# each follower's filter rppd runs from the upper VCC rail to its
+# collector.  names gives the sinks, followers, filter resistors and the
+# capacitor; span is the capacitor's share of the cell's x.  The sinks'
+# resistors may be narrower than the filter's.
+proc ::sab::devices::follower_pair {template width placement x_sites width_um series_l degen_l filter_l \
+        min_ff names span {sink_width_um ""}} {
+    lassign $names t1_name q1_name q2_name t2_name rf1_name rf2_name cap_name
+    if {$sink_width_um eq ""} {
+        set sink_width_um $width_um
+    }
+    set pitch [dict get $template m2_pitch]
+    set follower [npn_footprint 2]
+    set placement [place_tail $placement $t1_name $series_l $degen_l -xy [list $x_sites 1444]]
+    set placement [::sab::grid::relplace $placement $q1_name $follower -ref ${t1_name}Q -direction right -xy {0 90}]
+    set placement [::sab::grid::relplace $placement $q2_name $follower -ref $q1_name -direction right]
+    set placement [place_tail $placement $t2_name $series_l $degen_l -ref $q2_name -direction right -xy {0 -90}]
+    foreach {filter q} [list $rf1_name $q1_name $rf2_name $q2_name] {
+        set placement [::sab::grid::relplace $placement $filter [rppd_footprint $filter_l] \
+            -ref $q -direction top -xy {0 500}]
+    }
+
+    set t1 [tail_unit $template $placement $t1_name $sink_width_um $series_l $degen_l]
+    set t2 [tail_unit $template $placement $t2_name $sink_width_um $series_l $degen_l]
+    set q1 [npn X$q1_name {*}[anchor $placement $q1_name N] N 2]
+    set q2 [npn X$q2_name {*}[anchor $placement $q2_name N] N 2]
+    set rf1 [rppd X$rf1_name {*}[anchor $placement $rf1_name rppd] $width_um $filter_l]
+    set rf2 [rppd X$rf2_name {*}[anchor $placement $rf2_name rppd] $width_um $filter_l]
+    set x1 [dict get $q1 x]
+    set x2 [dict get $q2 x]
+
+    # Filter resistors from the upper VCC rail to the collectors
+    collector_load $template $q1 $rf1
+    collector_load $template $q2 $rf2
+
+    # VCCF strip joining the collectors, and the cmim's Metal5 plate over it
+    lassign [dict get $q1 collector] - - - collector_top
+    set strip_y [expr {$collector_top + 2.6}]
+    ::sab::draw::rect m1 $x1 [expr {$strip_y - 0.4}] $x2 [expr {$strip_y + 0.4}]
+    label VCCF c m1
+    if {$span eq ""} {
+        set vee_x [expr {$width / 2.0}]
+    } else {
+        set vee_x [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+    }
+    set capacitor [filter_cap $template $width $vee_x $cap_name $span]
+    ::sab::sizing::filter_capacitor [dict get $capacitor w] [dict get $capacitor l] $min_ff
+    ::sab::draw::via_stack [expr {($x1 + $x2) / 2.0}] $strip_y 1 5
+
+    # Each emitter to its sink's collector resistor on 0.8 um of Metal2,
+    # for the sink current, on the side that faces the sink
+    set outputs {}
+    foreach {q tail side} [list $q1 $t1 -1 $q2 $t2 1] {
+        set x [expr {[dict get $q x] + $side * 3 * $pitch}]
+        lassign [dict get $q emitter] - emitter_y1 - emitter_y2
+        lassign [center [dict get [dict get $tail collector_resistor] top]] rc_x rc_y
+        ::sab::draw::rect m2 [expr {$x - 0.4}] [expr {$emitter_y1 + 0.2}] [expr {$x + 0.4}] [expr {$rc_y + 0.4}]
+        ::sab::draw::rect m2 $x [expr {$rc_y - 0.4}] $rc_x [expr {$rc_y + 0.4}]
+        lappend outputs [list $x $emitter_y2 $rc_y]
+    }
+
+    # Inputs: base strip carried out past the emitter's Metal2, away from
+    # the output
+    set inputs {}
+    foreach {q side} [list $q1 -1 $q2 1] {
+        set x [dict get $q x]
+        lassign [dict get $q base] base_x1 base_y1 base_x2 base_y2
+        set pin_x [expr {$x + $side * 5 * $pitch}]
+        set base_y [expr {($base_y1 + $base_y2) / 2.0}]
+        if {$side < 0} {
+            ::sab::draw::rect m1 [expr {$pin_x - 0.2}] $base_y1 [expr {$base_x1 + 0.1}] $base_y2
+        } else {
+            ::sab::draw::rect m1 [expr {$base_x2 - 0.1}] $base_y1 [expr {$pin_x + 0.2}] $base_y2
+        }
+        ::sab::draw::via1 $pin_x $base_y
+        lappend inputs [list $pin_x $base_y]
+    }
+
+    return [dict create placement $placement sinks [list $t1 $t2] followers [list $q1 $q2] \
+        inputs $inputs outputs $outputs capacitor $capacitor]
 }

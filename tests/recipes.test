@@ -10,7 +10,7 @@ foreach part {template sizing grid} {
     source [file join $root src $part.tcl]
 }
 set template [::sab::template::read_file [file join $root tech template.tcl]]
-foreach cell {sab_cml_buf_x1 sab_bias_ref sab_ef_x2} {
+foreach cell {sab_cml_buf_x1 sab_bias_ref sab_ef_x2 sab_cml_latch_x1} {
     source [file join $root cells $cell $cell.tcl]
 }
 
@@ -41,6 +41,15 @@ set cases {
     sab_ef_x2      load_ff     4.9    100.1
     sab_ef_x2      width_um    0.799  1.201
     sab_ef_x2      filter_min_ff 99.9 950.1
+    sab_cml_latch_x1 tail_ua         779    1201
+    sab_cml_latch_x1 nx              0      2
+    sab_cml_latch_x1 swing_v         0.249  0.401
+    sab_cml_latch_x1 width_um        0.799  1.201
+    sab_cml_latch_x1 filter_width_um 0.999  1.501
+    sab_cml_latch_x1 filter_min_ff   99.9   1000.1
+    sab_cml_latch_x1 follower_min_ff 99.9   1000.1
+    sab_cml_latch_x1 sink_ua         299    401
+    sab_cml_latch_x1 sink_width_um   0.499  0.601
 }
 
 foreach {cell name low high} $cases {
