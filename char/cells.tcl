@@ -32,6 +32,24 @@ dict set ::sab::char::cells sab_ef_x2 {
     rate_load_ff  50
 }
 
+# The latch's second pair is its clock, held at its true level (open)
+# for the D to Q tables.  Its rate is that of CK, with D toggling at half
+# of it, and its rated load is one input leg of load_cell plus 5 fF.  Its
+# timing windows take settle_extra, s, in place of the buffer's 25 ps: on
+# the extracted latch at ss, 4 ps and 2 fF, Q_N stood 3.3 mV from its
+# settled level 112 ps after CK began to rise, more than 1 % of its
+# swing.  After 200 ps every point of the tables lies within 1 %.
+dict set ::sab::char::cells sab_cml_latch_x1 {
+    kind          latch
+    level         L1
+    pairs         {{D D_N} {CK CK_N}}
+    outputs       {{Q D IQ} {Q_N D_N IQN}}
+    bias          {VB}
+    rate_hz       1e9
+    load_cell     sab_cml_buf_x1
+    settle_extra  200e-12
+}
+
 # The reference has no arcs.  IREF is fed its 800 uA from ground, so that
 # the VCC current is the cell's own.  Its admittance falls with frequency,
 # so its capacitance is taken from the admittance at the rated 1 GHz.

@@ -3,7 +3,7 @@
 # ============================================================================
 
 set char_dir [file dirname [file normalize [info script]]]
-foreach part {measure deck pool search cells liberty} {
+foreach part {measure deck pool search latch cells liberty} {
     source [file join $char_dir $part.tcl]
 }
 
@@ -93,12 +93,17 @@ proc ::sab::char::centres {slews loads} {
 # Timing
 # ----------------------------------------------------------------------------
 
-# Decks of the points not simulated yet
-proc ::sab::char::timing_folders {job points} {
+# Decks of the points not simulated yet.  A source is timing, the arcs
+# from the first pair, or clock, a latch's arcs from CK.
+proc ::sab::char::timing_folders {job points {source timing}} {
     variable points_a_deck
     set wanted [dict create]
+    set done {}
+    if {[dict exists $job $source]} {
+        set done [dict get $job $source]
+    }
     foreach point $points {
-        if {![dict exists $job timing [point_key {*}$point]]} {
+        if {![dict exists $done [point_key {*}$point]]} {
             dict set wanted [point_key {*}$point] $point
         }
     }
@@ -106,18 +111,23 @@ proc ::sab::char::timing_folders {job points} {
     set folders {}
     for {set first 0} {$first < [llength $wanted]} {incr first $points_a_deck} {
         set chunk [lrange $wanted $first [expr {$first + $points_a_deck - 1}]]
-        set folder [file join [dict get $job work] timing-[dict size [dict get $job timing]]-$first]
-        lappend folders [write_deck $folder [timing_deck $job $chunk] [dict get $job init]]
+        set folder [file join [dict get $job work] $source-[dict size $done]-$first]
+        lappend folders [write_deck $folder [${source}_deck $job $chunk] [dict get $job init]]
     }
     return $folders
 }
 
-# Results by point, pin and the pin's own edge: {delay transition}, s
+# Results by point, pin and the pin's own edge: {delay transition}, s.
+# A clock result names Q's edge, which maps onto the outputs as the first
+# pair's true leg does.
 proc ::sab::char::store_timing {job results} {
     set spec [dict get $job spec]
     set pins [lmap output [dict get $spec outputs] {lindex $output 0}]
     foreach result $results {
         foreach state {true false} {
+            if {![dict exists $result "state $state"]} {
+                continue
+            }
             set values [dict get $result "state $state"]
             dict set job standing $state [lindex $values 0]
             foreach pin $pins level [lrange $values 1 end] {
@@ -125,17 +135,22 @@ proc ::sab::char::store_timing {job results} {
             }
         }
         dict for {key values} $result {
-            if {[lindex $key 0] eq "timing"} {
-                lassign $key - slew load trial pin
+            if {[lindex $key 0] in {timing clock}} {
+                lassign $key source slew load trial pin
                 lassign $values delay transition first final
                 set settled [dict get $job states [expr {$trial eq "rise" ? "true" : "false"}] $pin]
-                check_trial $job $pin $first $final $settled "$pin at $slew ns, $load pF"
+                set where [expr {$source eq "clock" ? "$pin from CK" : $pin}]
+                check_trial $job $pin $first $final $settled "$where at $slew ns, $load pF"
                 set edge [lindex [dict get [output_edges $spec $trial] $pin] 1]
-                dict set job timing [point_key $slew $load] $pin $edge [list $delay $transition]
+                dict set job $source [point_key $slew $load] $pin $edge [list $delay $transition]
             }
         }
     }
     return $job
+}
+
+proc ::sab::char::store_clock {job results} {
+    store_timing $job $results
 }
 
 # Stops on an output that made less than its window or has not settled
@@ -153,35 +168,47 @@ proc ::sab::char::check_trial {job pin first final settled where} {
 }
 
 # Table of one figure on a grid, row by column, ns
-proc ::sab::char::timing_table {job pin kind edge slews loads} {
+proc ::sab::char::timing_table {job pin kind edge slews loads {source timing}} {
     set which [expr {$kind eq "delay" ? 0 : 1}]
     set table [dict create]
     foreach slew $slews row [lsearch -all $slews *] {
         foreach load $loads column [lsearch -all $loads *] {
-            set values [dict get $job timing [point_key $slew $load] $pin $edge]
+            set values [dict get $job $source [point_key $slew $load] $pin $edge]
             dict set table $row $column [expr {[lindex $values $which] * 1e9}]
         }
     }
     return $table
 }
 
-# Worst share of the allowance at the centres of a grid's cells
-proc ::sab::char::between_check {job slews loads} {
+# Sources of a job's timing tables
+proc ::sab::char::timing_sources {job} {
+    expr {[dict get $job spec kind] eq "latch" ? {timing clock} : {timing}}
+}
+
+# Worst share of the allowance at the centres of a grid's cells, over the
+# tables of the sources given or of all the job's sources
+proc ::sab::char::between_check {job slews loads {sources {}}} {
     set pairs {}
     set cells [grid_points [lrange [lsearch -all $slews *] 1 end] [lrange [lsearch -all $loads *] 1 end]]
-    foreach pin [lmap output [dict get $job spec outputs] {lindex $output 0}] {
-        foreach kind {delay transition} {
-            foreach edge {rise fall} {
-                set table [timing_table $job $pin $kind $edge $slews $loads]
-                foreach centre [centres $slews $loads] cell $cells {
-                    lassign $centre slew load
-                    lassign $cell row column
-                    set simulated [dict get [timing_table $job $pin $kind $edge $slew $load] 0 0]
-                    set corners [lmap {r c} [list [expr {$row - 1}] [expr {$column - 1}] [expr {$row - 1}] \
-                            $column $row [expr {$column - 1}] $row $column] {dict get $table $r $c}]
-                    lappend pairs [list [between_share $simulated $corners] [format \
-                            "%s %s %s at %s ns, %s pF: %.4g ns simulated, %.4g ns interpolated" $pin $kind \
-                            $edge $slew $load $simulated [expr {[tcl::mathop::+ {*}$corners] / 4.0}]]]
+    if {[llength $sources] == 0} {
+        set sources [timing_sources $job]
+    }
+    foreach source $sources {
+        foreach pin [lmap output [dict get $job spec outputs] {lindex $output 0}] {
+            set label [expr {$source eq "clock" ? "$pin from CK" : $pin}]
+            foreach kind {delay transition} {
+                foreach edge {rise fall} {
+                    set table [timing_table $job $pin $kind $edge $slews $loads $source]
+                    foreach centre [centres $slews $loads] cell $cells {
+                        lassign $centre slew load
+                        lassign $cell row column
+                        set simulated [dict get [timing_table $job $pin $kind $edge $slew $load $source] 0 0]
+                        set corners [lmap {r c} [list [expr {$row - 1}] [expr {$column - 1}] [expr {$row - 1}] \
+                                $column $row [expr {$column - 1}] $row $column] {dict get $table $r $c}]
+                        lappend pairs [list [between_share $simulated $corners] [format \
+                                "%s %s %s at %s ns, %s pF: %.4g ns simulated, %.4g ns interpolated" $label $kind \
+                                $edge $slew $load $simulated [expr {[tcl::mathop::+ {*}$corners] / 4.0}]]]
+                    }
                 }
             }
         }
@@ -190,10 +217,11 @@ proc ::sab::char::between_check {job slews loads} {
 }
 
 # The coarsest grid of the set whose centres pass, as {name slews loads
-# worst}; the densest that still fails stops the characterisation
-proc ::sab::char::chosen_grid {job grids} {
+# worst}; the densest that still fails stops the characterisation.  Each
+# source of a latch takes a grid of its own.
+proc ::sab::char::chosen_grid {job grids {sources {}}} {
     foreach grid $grids {
-        set worst [between_check $job {*}[lrange $grid 1 2]]
+        set worst [between_check $job {*}[lrange $grid 1 2] $sources]
         if {[lindex $worst 0] <= 1} {
             return [concat $grid [list $worst]]
         }
@@ -312,6 +340,19 @@ proc ::sab::char::options {argv} {
     if {$l2 ne ""} {
         dict set options point_l2_load [lsearch -exact -real $loads $l2]
     }
+
+    # A latch's constraint grid reads the delay tables at its slews
+    variable constraint_slews
+    if {[lsearch -exact [lmap spec [dict values $cells] {dict get $spec kind}] latch] >= 0} {
+        foreach constraint $constraint_slews {
+            if {[lsearch -exact -real $coarse_slews $constraint] < 0} {
+                error "the constraint slew $constraint ns is not on the index grid"
+            }
+        }
+        if {[lsearch -exact -real $constraint_slews $slew] < 0} {
+            error "the datasheet slew $slew ns is not on the constraint grid"
+        }
+    }
     dict set options corners [split [dict get $options corners] ,]
     return $options
 }
@@ -339,11 +380,20 @@ proc ::sab::char::make_job {options settings corner cell pdk_root init} {
     set work [file join [dict get $options work] $corner $cell]
     file delete -force $work
     file mkdir $work
-    dict create cell $cell corner $corner vdd $vdd spec $spec levels $levels \
+    set job [dict create cell $cell corner $corner vdd $vdd spec $spec levels $levels \
         ports [subckt_ports [file join $extracted $cell.spice] $cell] fixture $fixture \
         header [header $pdk_root $corner $corner_settings] includes [includes $extracted $cell $fixture] \
         init $init point_slew [dict get $options point_slew] point_load $point_load work $work \
-        lef [file join [dict get $options lef] $cell.lef] timing {}
+        lef [file join [dict get $options lef] $cell.lef] timing {}]
+    if {[dict exists $spec load_cell]} {
+        set load_cell [dict get $spec load_cell]
+        dict set job load_ports [subckt_ports [file join $extracted $load_cell.spice] $load_cell]
+        dict append job includes [includes $extracted $load_cell ""]
+    }
+    if {[dict get $spec kind] eq "latch"} {
+        dict set job clock {}
+    }
+    return $job
 }
 
 # Runs the folders of every job at once and hands each job the results of
@@ -389,7 +439,7 @@ proc ::sab::char::main {argv} {
             dict set jobs "$corner $cell" [make_job $options $settings $corner $cell $pdk_root $init]
         }
     }
-    set logic [dict keys [dict filter $jobs script {key job} {expr {[dict get $job spec kind] eq "logic"}}]]
+    set logic [dict keys [dict filter $jobs script {key job} {expr {[dict get $job spec kind] in {logic latch}}}]]
     lassign [grid_set] coarse dense
 
     # Coarse grid with its centres, energy and bias pins
@@ -401,9 +451,15 @@ proc ::sab::char::main {argv} {
                     [admittance_deck $job $pin [dict get $job spec capacitance_hz]] $init}]
             continue
         }
-        dict set folders $key timing [timing_folders $job \
-                [concat [grid_points {*}[lrange $coarse 1 2]] [centres {*}[lrange $coarse 1 2]]]]
+        foreach source [timing_sources $job] {
+            dict set folders $key $source [timing_folders $job \
+                    [concat [grid_points {*}[lrange $coarse 1 2]] [centres {*}[lrange $coarse 1 2]]] $source]
+        }
         dict set folders $key energy [energy_folders $job]
+        if {[dict get $job spec kind] eq "latch"} {
+            dict set folders $key clock_energy [clock_energy_folders $job]
+            dict set folders $key hold [list [write_deck $work/hold [hold_deck $job] $init]]
+        }
         dict set folders $key bias [lmap pin [dict get $job spec bias] {
             write_deck $work/bias-$pin [bias_deck $job $pin] $init
         }]
@@ -411,20 +467,26 @@ proc ::sab::char::main {argv} {
     run_stage jobs $folders
     puts "char: coarse grid of [llength $logic] cell corners in [elapsed $started] s"
 
-    # Dense grid where the coarse one fails its centres
+    # Dense grid for each source whose coarse centres fail
     set folders [dict create]
     foreach key $logic {
-        set worst [lindex [between_check [dict get $jobs $key] {*}[lrange $coarse 1 2]] 0]
-        if {$worst > 1} {
-            puts "char: [join $key { }]: the [lindex $coarse 0] centres reach [format %.2f $worst] of the allowance"
-            dict set folders $key timing [timing_folders [dict get $jobs $key] \
-                    [concat [grid_points {*}[lrange $dense 1 2]] [centres {*}[lrange $dense 1 2]]]]
+        foreach source [timing_sources [dict get $jobs $key]] {
+            set worst [lindex [between_check [dict get $jobs $key] {*}[lrange $coarse 1 2] $source] 0]
+            if {$worst > 1} {
+                puts "char: [join $key { }]: the [lindex $coarse 0] centres of its $source tables reach\
+                        [format %.2f $worst] of the allowance"
+                dict set folders $key $source [timing_folders [dict get $jobs $key] \
+                        [concat [grid_points {*}[lrange $dense 1 2]] [centres {*}[lrange $dense 1 2]]] $source]
+            }
         }
     }
     run_stage jobs $folders
     foreach key $logic {
-        dict set jobs $key grid [chosen_grid [dict get $jobs $key] [list $coarse $dense]]
-        puts "char: [join $key { }] takes the [lindex [dict get $jobs $key grid] 0] grid"
+        set sources [timing_sources [dict get $jobs $key]]
+        foreach source $sources name [lrange {grid clock_grid} 0 [llength $sources]-1] {
+            dict set jobs $key $name [chosen_grid [dict get $jobs $key] [list $coarse $dense] $source]
+            puts "char: [join $key { }] takes the [lindex [dict get $jobs $key $name] 0] grid for its $source tables"
+        }
     }
 
     # Searches, from brackets read off the tables
@@ -475,6 +537,27 @@ proc ::sab::char::write_figures {path jobs} {
                 }
             }
         }
+        if {[dict get $job spec kind] eq "latch"} {
+            foreach pin [lmap output [dict get $job spec outputs] {lindex $output 0}] {
+                foreach kind {delay transition} {
+                    foreach edge {rise fall} {
+                        set value [dict get [timing_table $job $pin $kind $edge $slew $load clock] 0 0]
+                        puts $channel "$prefix.$pin.from_CK.${kind}_${edge}_ps = [format %.2f [expr {$value * 1e3}]]"
+                    }
+                }
+            }
+            lassign [dict get $job clock_grid] clock_name - - clock_worst
+            puts $channel "$prefix.clock_grid = $clock_name"
+            puts $channel "$prefix.clock_between_worst_share = [format %.3f [lindex $clock_worst 0]]"
+            puts $channel "# [lindex $clock_worst 1]"
+            set at [lsearch -exact -real $::sab::char::constraint_slews $slew]
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    set value [dict get $job constraints $kind $edge $at $at]
+                    puts $channel "$prefix.D.${kind}_${edge}_ps = [format %.2f [expr {$value * 1e12}]]"
+                }
+            }
+        }
         puts $channel "$prefix.between_worst_share = [format %.3f [lindex $worst 0]]"
         puts $channel "# [lindex $worst 1]"
         puts $channel "$prefix.max_capacitance_ff = [format %g [expr {[dict get $job max_capacitance] * 1e3}]]"
@@ -493,27 +576,44 @@ proc ::sab::char::own_cpu {} {
     expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}
 }
 
-# CPU seconds of every cell and corner, and in all
+# CPU seconds of every cell and corner, and in all.  The main process and
+# the bias cells are shared by the logic cells, and a latch counts alone.
 proc ::sab::char::write_cost {path jobs} {
     set channel [open $path w]
     puts $channel "# Generated by char/char.tcl; CPU seconds, user plus system"
     puts $channel [format "%-6s %-16s %5s %10s %10s %10s" corner cell runs ngspice reading total]
     set main [own_cpu]
     set total $main
+    set shared $main
     set logic 0
+    set latches 0
+    set latch_total 0.0
     dict for {key job} $jobs {
         lassign [cost_under [dict get $job work]] simulating reading runs
-        set total [expr {$total + $simulating + $reading}]
-        incr logic [expr {[dict get $job spec kind] eq "logic"}]
+        set seconds [expr {$simulating + $reading}]
+        set total [expr {$total + $seconds}]
+        if {[dict get $job spec kind] eq "latch"} {
+            incr latches
+            set latch_total [expr {$latch_total + $seconds}]
+        } else {
+            set shared [expr {$shared + $seconds}]
+            incr logic [expr {[dict get $job spec kind] eq "logic"}]
+        }
         puts $channel [format "%-6s %-16s %5d %10.1f %10.1f %10.1f" {*}$key $runs $simulating \
-                $reading [expr {$simulating + $reading}]]
+                $reading $seconds]
     }
     puts $channel [format "%-23s %38.1f" "main process" $main]
     puts $channel [format "%-23s %38.1f" total $total]
-    set share [expr {$logic > 0 ? $total / $logic : 0}]
+    set share [expr {$logic > 0 ? $shared / $logic : 0}]
     puts $channel [format "per logic cell and corner, all shares included: %.1f s" $share]
+    set summary "[format %.1f $total] CPU seconds in all, [format %.1f $share] a logic cell and corner"
+    if {$latches > 0} {
+        set latch_share [expr {$latch_total / $latches}]
+        puts $channel [format "per latch and corner: %.1f s" $latch_share]
+        append summary ", [format %.1f $latch_share] a latch and corner"
+    }
     close $channel
-    puts "char: [format %.1f $total] CPU seconds in all, [format %.1f $share] a logic cell and corner; see $path"
+    puts "char: $summary; see $path"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -146,12 +146,13 @@ proc ::sab::char::deck_head {job title {rename {}}} {
 # Sources
 # ----------------------------------------------------------------------------
 
-# Square wave of a pair at a rate, with straight edges of a full length
-proc ::sab::char::toggle {low high period edge cycles inverted} {
+# Square wave of a pair at a rate, with straight edges of a full length,
+# each edge's middle at a whole half period plus shift
+proc ::sab::char::toggle {low high period edge cycles inverted {shift 0}} {
     set points [list 0 [expr {$inverted ? $high : $low}]]
     set half [expr {$period / 2.0}]
     for {set index 1} {$index <= 2 * $cycles} {incr index} {
-        set at [expr {$index * $half - $edge / 2.0}]
+        set at [expr {$index * $half - $edge / 2.0 + $shift}]
         set rising [expr {($index % 2 == 1) != $inverted}]
         set before [expr {$rising ? $low : $high}]
         set after [expr {$rising ? $high : $low}]
@@ -185,14 +186,26 @@ proc ::sab::char::opposite {edge} {
     expr {$edge eq "rise" ? "fall" : "rise"}
 }
 
-# Source and load lines that every trial deck alters
+# Source and load lines that every trial deck alters.  Every pair after
+# the first is held at its true level, which keeps a latch open.
 proc ::sab::char::trial_sources {job} {
     set spec [dict get $job spec]
     lassign [lindex [dict get $spec pairs] 0] true_leg false_leg
     lassign [dict get $job levels $true_leg] low high
     set text "va_t $true_leg 0 pwl(0 $low 1 $low)\nva_f $false_leg 0 pwl(0 $high 1 $high)\n"
+    append text [held_sources $job]
     foreach output [dict get $spec outputs] {
         append text "cload_[lindex $output 0] [lindex $output 0] 0 1f\n"
+    }
+    return $text
+}
+
+proc ::sab::char::held_sources {job} {
+    set text ""
+    foreach pair [lrange [dict get $job spec pairs] 1 end] {
+        lassign $pair true_leg false_leg
+        lassign [dict get $job levels $true_leg] low high
+        append text "vh_$true_leg $true_leg 0 pwl(0 $high 1 $high)\nvh_$false_leg $false_leg 0 pwl(0 $low 1 $low)\n"
     }
     return $text
 }
@@ -296,6 +309,7 @@ proc ::sab::char::timing_deck {job points} {
     set spec [dict get $job spec]
     set true_leg [lindex [dict get $spec pairs] 0 0]
     lassign $thresholds lower middle upper
+    set extra [expr {[dict exists $spec settle_extra] ? [dict get $spec settle_extra] : $settle_extra}]
 
     set text [deck_head $job timing]
     append text [trial_sources $job] "$options\n.control\n"
@@ -316,7 +330,7 @@ proc ::sab::char::timing_deck {job points} {
                 set out_edge [expr {$trial eq "rise" ? $pin_rise : [opposite $pin_rise]}]
                 append text "meas tran before find v($pin) at=[format %.15g [expr {$start - 1e-12}]]\n"
                 set settled [expr {min($start + $slew_ns * 1e-9 / ([lindex $thresholds 2] - [lindex $thresholds 0])
-                        + $settle_extra + $settle_taus * $drive_ohm * $load_pf * 1e-12, $next - 2e-12)}]
+                        + $extra + $settle_taus * $drive_ohm * $load_pf * 1e-12, $next - 2e-12)}]
                 append text "meas tran after find v($pin) at=[format %.15g $settled]\n"
                 foreach name {lower middle upper} share [list $lower $middle $upper] {
                     append text "let at_$name = before + $share * (after - before)\n"

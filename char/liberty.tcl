@@ -82,9 +82,11 @@ library (sab_$corner) \{
     # Templates of the grids in use
     set grids [dict create]
     foreach job $jobs {
-        if {[dict exists $job grid]} {
-            lassign [dict get $job grid] name slews loads
-            dict set grids $name [list $slews $loads]
+        foreach key {grid clock_grid} {
+            if {[dict exists $job $key]} {
+                lassign [dict get $job $key] name slews loads
+                dict set grids $name [list $slews $loads]
+            }
         }
     }
     foreach name [lsort -dictionary [dict keys $grids]] {
@@ -94,6 +96,9 @@ library (sab_$corner) \{
     set energy_name [llength $energy_slews]x[llength $energy_loads]
     append text [template_text power_lut_template energy_$energy_name input_transition_time \
             $energy_slews $energy_loads]
+    if {[lsearch -exact [lmap job $jobs {dict get $job spec kind}] latch] >= 0} {
+        append text [constraint_template]
+    }
 
     foreach job $jobs {
         append text [cell_text $job $energy_name]
@@ -105,14 +110,25 @@ library (sab_$corner) \{
     close $channel
 }
 
-proc ::sab::char::template_text {kind name variable slews loads} {
+proc ::sab::char::template_text {kind name variable slews loads {second total_output_net_capacitance}} {
     subst {  $kind ($name) {
     variable_1 : $variable;
-    variable_2 : total_output_net_capacitance;
+    variable_2 : $second;
     index_1 ("[number_list $slews %g]");
     index_2 ("[number_list $loads %g]");
   }
 }
+}
+
+proc ::sab::char::constraint_name {} {
+    variable constraint_slews
+    return constraint_[llength $constraint_slews]x[llength $constraint_slews]
+}
+
+proc ::sab::char::constraint_template {} {
+    variable constraint_slews
+    template_text lu_table_template [constraint_name] constrained_pin_transition \
+            $constraint_slews $constraint_slews related_pin_transition
 }
 
 proc ::sab::char::pin_text {pin direction lines} {
@@ -141,6 +157,9 @@ proc ::sab::char::cell_text {job energy_name} {
     }
     append text "    pg_pin (VCC) \{\n      pg_type : primary_power;\n      voltage_name : VCC;\n    \}\n"
     append text "    pg_pin (VEE) \{\n      pg_type : primary_ground;\n      voltage_name : VEE;\n    \}\n"
+    if {[dict get $spec kind] eq "latch"} {
+        return "$text[latch_text $job $energy_name]  \}\n"
+    }
     if {[dict get $spec kind] eq "bias"} {
         append text [power_text [dict get $job leakage]]
     } else {
@@ -197,4 +216,120 @@ proc ::sab::char::cell_text {job energy_name} {
         append text "      \}\n    \}\n"
     }
     append text "  \}\n"
+}
+
+# ----------------------------------------------------------------------------
+# Latch
+# ----------------------------------------------------------------------------
+
+# Timing group of one arc with its four tables
+proc ::sab::char::arc_text {job pin related lines source} {
+    lassign [dict get $job [expr {$source eq "clock" ? "clock_grid" : "grid"}]] grid_name slews loads
+    set text "      timing () \{\n        related_pin : \"$related\";\n"
+    foreach line $lines {
+        append text "        $line\n"
+    }
+    foreach {group kind edge} {
+        cell_rise delay rise  rise_transition transition rise
+        cell_fall delay fall  fall_transition transition fall
+    } {
+        append text "        $group (delay_$grid_name) \{\n          "
+        append text [table_values [timing_table $job $pin $kind $edge $slews $loads $source] \
+                [llength $slews] [llength $loads] %.5f] "\n        \}\n"
+    }
+    append text "      \}\n"
+}
+
+# Internal power of one output's arcs from related, each edge taken from
+# the trial in which the output makes it
+proc ::sab::char::energy_text {job pin related energy_name tables} {
+    set spec [dict get $job spec]
+    set switching [llength [dict get $spec outputs]]
+    set same [expr {[lindex [dict get [output_edges $spec rise] $pin] 1] eq "rise"}]
+    set text "      internal_power () \{\n        related_pin : \"$related\";\n"
+    foreach group {rise_power fall_power} edge {rise fall} {
+        set trial [expr {$same == ($edge eq "rise") ? "rise" : "fall"}]
+        set table [dict map {row by_column} [dict get $tables $trial] {
+            dict map {column joules} $by_column {expr {$joules / $switching * 1e12}}
+        }]
+        append text "        $group (energy_$energy_name) \{\n          "
+        append text [table_values $table [llength $::sab::char::energy_slews] \
+                [llength $::sab::char::energy_loads] %.6f] "\n        \}\n"
+    }
+    append text "      \}\n"
+}
+
+# Setup and hold of a data leg against CK's closing edge.  A leg's rise
+# is D's rise for the true leg and D's fall for the false one.
+proc ::sab::char::constraint_text {job leg} {
+    variable constraint_slews
+    set true_leg [expr {$leg eq [lindex [dict get $job spec pairs] 0 0]}]
+    set clock_leg [lindex [dict get $job spec pairs] 1 0]
+    set count [llength $constraint_slews]
+    set text ""
+    foreach kind {setup hold} {
+        append text "      timing () \{\n        related_pin : \"$clock_leg\";\n        timing_type : ${kind}_falling;\n"
+        foreach group {rise_constraint fall_constraint} edge {rise fall} {
+            set data_edge [expr {$true_leg ? $edge : [opposite $edge]}]
+            set table [dict map {row by_column} [dict get $job constraints $kind $data_edge] {
+                dict map {column seconds} $by_column {expr {$seconds * 1e9}}
+            }]
+            append text "        $group ([constraint_name]) \{\n          "
+            append text [table_values $table $count $count %.5f] "\n        \}\n"
+        }
+        append text "      \}\n"
+    }
+    return $text
+}
+
+# The latch's storage, its hold and open states, the clock and data pins
+# and the outputs' arcs from D and from CK's opening edge
+proc ::sab::char::latch_text {job energy_name} {
+    set spec [dict get $job spec]
+    lassign [lindex [dict get $spec pairs] 0] data_leg data_false
+    lassign [lindex [dict get $spec pairs] 1] clock_leg clock_false
+    set outputs [dict get $spec outputs]
+
+    # Open states from operating points, each hold state the larger of its
+    # two stored values
+    set text ""
+    foreach state {true false} data [list "$data_leg & !$data_false" "!$data_leg & $data_false"] {
+        append text [power_text [dict get $job standing $state] "$data & $clock_leg & !$clock_false"]
+    }
+    foreach level {1 0} data [list "$data_leg & !$data_false" "!$data_leg & $data_false"] {
+        set standing [expr {max([dict get $job hold 1 $level], [dict get $job hold 0 $level])}]
+        append text [power_text $standing "$data & !$clock_leg & $clock_false"]
+    }
+
+    lassign [lmap output $outputs {lindex $output 2}] stored stored_inverse
+    append text "    latch ($stored, $stored_inverse) \{\n      enable : \"$clock_leg\";\n"
+    append text "      data_in : \"$data_leg\";\n    \}\n"
+
+    # Inputs
+    foreach leg [list $data_leg $data_false] {
+        set farad [expr {[tcl::mathop::+ {*}[dict get $job capacitance $leg]] / 2.0}]
+        append text [pin_text $leg input [list "capacitance : [format %.6f [expr {$farad * 1e12}]];"]]
+        append text [constraint_text $job $leg] "    \}\n"
+    }
+    foreach leg [list $clock_leg $clock_false] lines [list {{clock : true;}} {}] {
+        set farad [expr {[tcl::mathop::+ {*}[dict get $job capacitance $leg]] / 2.0}]
+        append text [pin_text $leg input [concat $lines \
+                [list "capacitance : [format %.6f [expr {$farad * 1e12}]];"]]] "    \}\n"
+    }
+    foreach pin [dict get $spec bias] {
+        append text [pin_text $pin input [list \
+                "capacitance : [format %.6f [expr {[dict get $job capacitance $pin] * 1e12}]];"]] "    \}\n"
+    }
+
+    # Outputs
+    foreach output $outputs {
+        lassign $output pin related function
+        append text [pin_text $pin output [list "function : \"$function\";" \
+                "max_capacitance : [format %.4f [dict get $job max_capacitance]];"]]
+        append text [arc_text $job $pin $related {{timing_sense : positive_unate;} {timing_type : combinational;}} timing]
+        append text [arc_text $job $pin $clock_leg {{timing_sense : non_unate;} {timing_type : rising_edge;}} clock]
+        append text [energy_text $job $pin $related $energy_name [dict get $job energy]]
+        append text [energy_text $job $pin $clock_leg $energy_name [dict get $job clock_energy]] "    \}\n"
+    }
+    return $text
 }

@@ -20,6 +20,11 @@ TIME_UNITS = {"1ps": (1, -12), "10ps": (10, -12), "100ps": (100, -12), "1ns": (1
 EXPONENTS  = {"": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 VARIABLES  = ("input_net_transition", "total_output_net_capacitance")
 DELAYS     = ("cell_rise", "cell_fall")
+BOUNDS     = ("constrained_pin_transition", "related_pin_transition")
+LIMITS     = ("rise_constraint", "fall_constraint")
+EDGES      = {"rising_edge": "posedge", "falling_edge": "negedge"}
+CHECKS     = {"setup_rising": ("$setup", "posedge"), "setup_falling": ("$setup", "negedge"),
+              "hold_rising": ("$hold", "posedge"), "hold_falling": ("$hold", "negedge")}
 STRAYS     = {'"': "a string is not closed", "/*": "a comment is not closed"}
 
 # Model faults carry their own place, Liberty faults name the file
@@ -62,12 +67,12 @@ def rows(group, name, where):
     return [[float(field) for field in row] for row in fields]
 
 # Own index_1 and index_2 of a table take precedence over its template's
-def table(group, templates, where):
+def table(group, templates, where, variables=VARIABLES):
     where = f"{group.group_name} of {where}"
     template = templates.get(text(group.args[0]) if group.args else "")
     check(template is not None, f"{where} names no lu_table_template of the library")
-    check(tuple(simple(template, where).get(f"variable_{n}") for n in (1, 2)) == VARIABLES,
-          f"the template of {where} does not have the variables {', '.join(VARIABLES)}")
+    check(tuple(simple(template, where).get(f"variable_{n}") for n in (1, 2)) == variables,
+          f"the template of {where} does not have the variables {', '.join(variables)}")
     index_1, index_2 = [rows(group, name, where) or rows(template, name, where) for name in ("index_1", "index_2")]
     values = rows(group, "values", where)
     check(len(index_1) == len(index_2) == 1, f"{where} has no index_1 or index_2 of one string")
@@ -80,18 +85,20 @@ def table(group, templates, where):
 # ----------------------------------------------------------------------------
 # Verilog models
 # ----------------------------------------------------------------------------
-# Place of the row and column and the entry there, copied, never interpolated
+# Place of the row and column and the entry there, copied, never interpolated.
+# A delay table is read at the slew and load, a constraint table at the slew twice.
 def entry(cell, arc, name):
     place = f"{name} of {cell} ({arc['related']} => {arc['pin']})"
     need(name in arc["tables"], f"{LIB} has no {place}")
     lut, found = arc["tables"][name], []
-    for index, option, unit, scale in zip(("index_1", "index_2"), ("slew", "load"), ("ns", "pF"), SCALES):
+    axes = (("slew", "ns", SCALES[0]),) * 2 if name in LIMITS else zip(("slew", "load"), ("ns", "pF"), SCALES)
+    for index, (option, unit, scale) in zip(("index_1", "index_2"), axes):
         grid, point = [value * scale for value in lut[index]], float(POINT[option])
         at = [n for n, value in enumerate(grid) if abs(value - point) <= 1e-9 * max(abs(value), point)]
         need(at, f"--{option} {POINT[option]} {unit} is not a value of {index} of {place} in {LIB}:"
              f" {', '.join(map(str, grid))} {unit}. Table entries are copied, never interpolated.")
-        found += [grid[at[0]], at[0]]
-    return "index_1 %.10g ns (row %d), index_2 %.10g pF (column %d)" % tuple(found), lut["values"][found[1]][found[3]]
+        found += [grid[at[0]], unit, at[0]]
+    return "index_1 %.10g %s (row %d), index_2 %.10g %s (column %d)" % tuple(found), lut["values"][found[2]][found[5]]
 
 # Path, note and new text in hex of a model, the text empty when the model stays
 def model(path):
@@ -112,13 +119,19 @@ def model(path):
     need(ratio(scale, step) >= 1, f"{path} has a `timescale precision coarser than its unit")
     factor, decimals = ratio(units["time"], scale), round(math.log10(ratio(scale, step)))
 
-    # A port list stops at the next direction keyword, so (input A, output Y) is read right
+    # A port list stops at the next direction keyword, so (input A, output Y) is read right.
+    # Edge arcs and timing checks go into the model of a cell with a latch or flip-flop only.
     directions = {port.strip(): direction for direction, ports in PORTS.findall(code) for port in ports.split(",")}
     for arc in arcs:
         label = f"({arc['related']} => {arc['pin']}) of {cell} in {LIB}"
-        need(arc["timing_type"] == "combinational",
-             f"the arc {label} has timing_type {arc['timing_type']}, and only combinational arcs go into a model")
-        for role, port in (("input", arc["related"]), ("output", arc["pin"])):
+        kind = arc["timing_type"]
+        need(kind == "combinational" or cells[cell]["sequential"],
+             f"the arc {label} has timing_type {kind}, and only combinational arcs go into a model"
+             " of a cell without a latch or flip-flop")
+        need(kind in ("combinational", *EDGES, *CHECKS),
+             f"the arc {label} has timing_type {kind}, which no model line is written for")
+        pin_role = "input" if kind in CHECKS else "output"
+        for role, port in (("input", arc["related"]), (pin_role, arc["pin"])):
             need(directions.get(port) in (role, "inout"), f"{path} has no {role} port {port} for the arc {label}")
 
     # Comment lines right above the specify block are replaced with it, which
@@ -133,20 +146,59 @@ def model(path):
     while first > 0 and re.match(r"\s*//", lines[first - 1]):
         first -= 1
 
-    # Verilog reads (rise, fall) as the output's rising and falling delays
-    widths = [max(len(arc[key]) for arc in arcs) for key in ("related", "pin")]
+    # Verilog reads (rise, fall) as the output's rising and falling delays. An edge
+    # path takes the output's one combinational input as its data.
+    combinational = [arc for arc in arcs if arc["timing_type"] == "combinational"]
+    edges = [arc for arc in arcs if arc["timing_type"] in EDGES]
+    widths = [max([len(arc[key]) for arc in combinational], default=0) for key in ("related", "pin")]
     block, paths = [f"{indent}// Generated by char/verilog_delays.tcl from {LIB}, do not edit"], []
-    for arc in arcs:
+    for arc in combinational + edges:
         (rise_place, rise), (fall_place, fall) = [entry(cell, arc, name) for name in DELAYS]
         label = f"{indent}// ({arc['related']} => {arc['pin']}):"
         tables = ["cell_rise and cell_fall"] if rise_place == fall_place else DELAYS
         block += [f"{label} {name} at {place}" for name, place in zip(tables, (rise_place, fall_place))]
-        paths.append(f"{indent}  ({arc['related']:<{widths[0]}} => {arc['pin'] + ')':<{widths[1] + 1}}"
-                     f" = ({rise * factor:.{decimals}f}, {fall * factor:.{decimals}f});")
+        delays = f"({rise * factor:.{decimals}f}, {fall * factor:.{decimals}f});"
+        if arc in combinational:
+            paths.append(f"{indent}  ({arc['related']:<{widths[0]}} => {arc['pin'] + ')':<{widths[1] + 1}} = {delays}")
+            continue
+        data = [other["related"] for other in combinational if other["pin"] == arc["pin"]]
+        need(len(data) == 1, f"the edge arc ({arc['related']} => {arc['pin']}) of {cell} in {LIB} needs one"
+             f" combinational arc into {arc['pin']} for its data, not {len(data)}")
+        paths.append(f"{indent}  ({EDGES[arc['timing_type']]} {arc['related']} => ({arc['pin']} +: {data[0]})) = {delays}")
+    paths += checks(cell, [arc for arc in arcs if arc["timing_type"] in CHECKS], indent, block, factor, decimals)
     lines[first:ends[0] + 1] = block + [f"{indent}specify", *paths, f"{indent}endspecify"]
     updated = "\n".join(lines)
     changed = updated != source
     return [path, f"{path}: delays {'written' if changed else 'unchanged'}", updated.encode().hex() if changed else ""]
+
+# Setup and hold lines of a data pin against its clock edge, each the larger of
+# the rise and fall constraints. A negative limit is written in $setuphold, since
+# $setup and $hold take none.
+def checks(cell, arcs, indent, block, factor, decimals):
+    limits = {}
+    for arc in arcs:
+        task, edge = CHECKS[arc["timing_type"]]
+        (rise_place, rise), (fall_place, fall) = [entry(cell, arc, name) for name in LIMITS]
+        operands = f"{arc['pin']}, {edge} {arc['related']}" if task == "$setup" else f"{edge} {arc['related']}, {arc['pin']}"
+        label = f"{indent}// {task}({operands}):"
+        if rise_place == fall_place:
+            block.append(f"{label} the larger of rise_constraint and fall_constraint at {rise_place}")
+        else:
+            block += [f"{label} {name} at {place}" for name, place in zip(LIMITS, (rise_place, fall_place))]
+        limits.setdefault((arc["pin"], arc["related"], edge), {})[task] = max(rise, fall) * factor
+    lines = []
+    for (pin, related, edge), found in limits.items():
+        setup, hold = found.get("$setup"), found.get("$hold")
+        if min(value for value in found.values()) < 0:
+            need(setup is not None and hold is not None, f"{cell} has a negative {' '.join(found)} of {pin}"
+                 f" against {edge} {related} without its pair, which no Verilog check can hold")
+            lines.append(f"{indent}  $setuphold({edge} {related}, {pin}, {setup:.{decimals}f}, {hold:.{decimals}f});")
+            continue
+        if setup is not None:
+            lines.append(f"{indent}  $setup({pin}, {edge} {related}, {setup:.{decimals}f});")
+        if hold is not None:
+            lines.append(f"{indent}  $hold({edge} {related}, {pin}, {hold:.{decimals}f});")
+    return lines
 
 # ----------------------------------------------------------------------------
 # Reading and output
@@ -202,16 +254,18 @@ for cell in library.get_groups("cell"):
             pins[pin] = simple(pin_group, where)
         for timing in pin_group.get_groups("timing"):
             attributes = simple(timing, f"timing of {where}")
-            delays = [group for group in timing.groups if group.group_name in DELAYS]
-            tables = {group.group_name: table(group, templates, where) for group in delays}
+            kind = attributes.get("timing_type", "combinational")
+            names, variables = (LIMITS, BOUNDS) if kind in CHECKS else (DELAYS, VARIABLES)
+            delays = [group for group in timing.groups if group.group_name in names]
+            tables = {group.group_name: table(group, templates, where, variables) for group in delays}
             related_pins = attributes.get("related_pin", "").split()
             check(related_pins and len(tables) == len(delays), f"timing of {where} has no related_pin or a table twice")
             for related, pin in [(related, pin) for related in related_pins for pin in pin_names]:
-                check((related, pin) not in arcs, f"{name} has a second timing group for ({related} => {pin})")
-                arcs[related, pin] = {"related": related, "pin": pin, "tables": tables,
-                                      "timing_type": attributes.get("timing_type", "combinational")}
+                check((related, pin, kind) not in arcs, f"{name} has a second timing group for ({related} => {pin})")
+                arcs[related, pin, kind] = {"related": related, "pin": pin, "tables": tables, "timing_type": kind}
     leakage = [simple(group, f"leakage_power of {name}") for group in cell.get_groups("leakage_power")]
-    cells[name] = {"pins": pins, "leakage": leakage, "arcs": list(arcs.values())}
+    sequential = bool(cell.get_groups("latch") or cell.get_groups("ff"))
+    cells[name] = {"pins": pins, "leakage": leakage, "arcs": list(arcs.values()), "sequential": int(sequential)}
 
 # Each unit as {multiplier exponent}, so that Tcl converts units exactly
 top = simple(library, "the library")
