@@ -36,6 +36,11 @@ The cells drawn in this release are listed below.
      - A A_N Y Y_N VB VCC VEE
      - 80 sites, 38.40 x 26.46 um
      - 1016.06 um2
+   * - sab_cml_latch_x1
+     - Q = D, Q_N = D_N while CK is high, held while CK is low
+     - D D_N CK CK_N Q Q_N VB VCC VEE
+     - 199 sites, 95.52 x 26.46 um
+     - 2527.46 um2
 
 The outputs of sab_ef_x2 sit one VBE below its inputs, at level L2, and must never drive a
 library input, because a second level shift saturates the lower tail of the cell behind it.
@@ -95,7 +100,7 @@ load is never used.
      - differential, a 1 at VCC - 0.05 V and a 0 at VCC - 0.35 V (an L1 output at its lowest
        allowed 1), linear edges of 20 ps or a fifth of the period, whichever is shorter
    * - Rate
-     - 1 GHz
+     - 1 GHz; for sab_cml_latch_x1 1 GHz of CK, with D toggled 250 ps after each falling CK
    * - Load of each L1 output leg
      - the input of one sab_cml_buf_x1 plus 5 fF of wire
    * - Load of each L2 output leg (sab_ef_x2)
@@ -142,6 +147,13 @@ highest rate from the search of ``make lib`` at the rated load.
      - 23.7 GHz (ss, sf, 50 fF)
      - 1.65 % and 26.4 uA (sf)
      - 1016.06 um2
+   * - sab_cml_latch_x1
+     - 549.8 mV (sf)
+     - 1518.8 to 1558.4 uA, tail and both clock sinks
+     - 15.13 ps D to Q (ss, rise); 24.17 ps CK to Q (ss, fall)
+     - 17.1 GHz of CK (sf)
+     - 4.22 % and 65.6 uA (sf)
+     - 2527.46 um2
    * - sab_bias_ref
      - no logic
      - 797.3 to 809.8 uA in one tail unit over the box
@@ -530,7 +542,141 @@ follower, and the largest forward base-collector voltage of a follower is 0.209 
 596.4 mV (tt, 125 C, 2.625 V). These come from the soa bench in the spec check of ``signoff run
 signoff/sab.toml`` over the whole box.
 
-7. sab_bias_ref
+7. sab_cml_latch_x1
+===================
+
+7.1 Switching
+-------------
+
+A data pair and a hold pair are stacked over a clock pair, over one 0.8 mA tail unit. The
+clock reaches the clock pair through two npn13G2 followers (Nx = 2) inside the cell, so the
+clock pair sits one VBE below the upper pairs. The followers' sinks carry 340 uA each, and the
+followers draw through a branch of their own, two 300 ohm rppd in parallel from VCC to VCCF and
+a 30 by 22.68 um cmim. The load branch has its own rsil and cmim of the same size. Every device
+stands in one row, so the cell keeps the 26.46 um height of the template. The latch is
+transparent while CK is high and holds while CK is low.
+
+The figures below come from the spec check of ``signoff run signoff/sab.toml`` on commit
+bc72740, with CK at 1 GHz and D toggled 250 ps after each falling CK, so that Q toggles at
+each rising CK. The supply current is the peak to peak of the VCC current over each 2 ns period
+of that pattern after the first 2 ns, as a share of its mean and in uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential swing
+     - Supply current, settled
+     - Supply current, share
+     - Supply current, uA
+   * - tt
+     - 607 mV
+     - 1518.8 uA
+     - 4.12 %
+     - 62.5 uA
+   * - ss
+     - 651 mV
+     - 1534.9 uA
+     - 3.14 %
+     - 48.0 uA
+   * - sf
+     - 550 mV
+     - 1558.4 uA
+     - 4.22 %
+     - 65.6 uA
+
+The specification allows 10 %, with a stretch goal of 3 % that is not met.
+
+7.2 Timing
+----------
+
+The figures below are the Liberty entries of ``make lib`` at the datasheet point (12 ps input
+transition, 15 fF on each leg). D to Q holds while CK is high, and CK to Q is taken from the
+rising CK with D set before it. Setup and hold of D are against the falling CK, at 12 ps on D
+and on CK, the larger of D rising and falling. Each constraint is found by a search on the
+trial's outcome to within 1 ps or 2 % of its value, whichever is larger, and is then
+simulated by the arcs check at 2 ps more and 30 % less. The highest rate is the largest CK rate
+at which Q - Q_N still swings 500 mV with the rated load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D to Q, rise, fall
+     - CK to Q, rise, fall
+     - Setup
+     - Hold
+     - Highest rate of CK
+   * - tt
+     - 13.07, 10.55 ps
+     - 17.13, 20.08 ps
+     - 5.89 ps
+     - 7.18 ps
+     - 22.8 GHz
+   * - ss
+     - 15.13, 12.30 ps
+     - 20.90, 24.17 ps
+     - 6.15 ps
+     - 5.07 ps
+     - 19.8 GHz
+   * - sf
+     - 13.19, 10.69 ps
+     - 18.60, 22.04 ps
+     - 4.74 ps
+     - 7.65 ps
+     - 17.1 GHz
+
+D_N to Q_N and CK to Q_N lie within 0.35 ps of these. The Verilog model carries the tt
+entries (D to Q 13.070 and 10.550 ps, CK to Q 17.130 and 20.080 ps, setup 5.890 ps and hold
+7.180 ps).
+
+7.3 Pins and power
+------------------
+
+The input capacitances, standing power and largest load below come from ``make lib``. The
+standing power differs by under 9 uW between the states of D and CK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D, D_N
+     - CK, CK_N
+     - VB
+     - Standing power
+     - max_capacitance
+   * - tt
+     - 8.06, 8.08 fF
+     - 4.45, 4.53 fF
+     - 28.18 fF
+     - 3786.5 uW
+     - 1000 fF, the end of the tables
+   * - ss
+     - 9.54, 9.57 fF
+     - 5.05, 5.13 fF
+     - 30.95 fF
+     - 3620.0 uW
+     - 1000 fF, the end of the tables
+   * - sf
+     - 9.06, 9.09 fF
+     - 5.03, 5.11 fF
+     - 30.97 fF
+     - 3677.6 uW
+     - 879 fF
+
+7.4 Safe operating area
+-----------------------
+
+The soa bench sets six latches in every state of D and CK (transparent with D high and low,
+and holding each stored Q against each D) and reads every npn13G2. Over the whole box, the
+largest collector-emitter voltage is 1.317 V (sf, 125 C, 2.625 V) and the largest forward
+base-collector voltage of a switching device or follower is 0.328 V (ss, -40 C, 2.625 V),
+against limits of 1.5 V and 0.4 V. The least settled swing over the states is 547.6 mV (sf,
+125 C, 2.375 V). The two-level tail keeps at least 0.335 V collector-emitter (ss, -40 C,
+2.375 V), against the 0.33 V of the headroom budget. These come from the spec check of
+``signoff run signoff/sab.toml`` on commit bc72740.
+
+8. sab_bias_ref
 ===============
 
 One tail unit biased from VB, with IREF of 800 uA and 32 tail units on VB, carries 797.3 to

@@ -441,7 +441,63 @@ CI runs of commits 01d3fdc and aa29a67 on a clean clone.
      - The tests stage of each CI run, in "sable-pair CI and characterisation cost",
        section 3.
 
-8. Not examined
+8. Findings of the first latch
+==============================
+
+Drawing sab_cml_latch_x1 and running its benches raised the findings below. The figures come
+from ``signoff run signoff/sab.toml --only spec`` and ``signoff extract`` on the latch of commit
+bc72740, and from ngspice runs of its schematic where marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - With both clock followers on whole tail units (0.8 mA), the two-level tail kept
+       0.343 V collector-emitter at 2.375 V and -40 C with the typical models, but 0.310 V
+       with those of ss, below the 0.33 V of the headroom budget. The slow HBT adds about
+       8 mV to each VBE and res_wcs adds 20 mV to the degeneration drop.
+     - serious
+     - The followers' sinks carry 340 uA on 0.5 um rppd (654 ohm of degeneration, 880 ohm
+       in series), which lowers the followers' VBE. The tail then keeps 0.335 V at ss. A
+       divider of two schematic latches divided at 20, 30 and 40 GHz at ss (125 C) with
+       sinks of 0.8 mA and of 0.31 mA alike, with 543 and 538 mV of swing at 40 GHz.
+     - Own row latch_x1_tail_vce at every corner and box point. As a hand check at tt,
+       2.50 V less 0.05 V of drive, 0.818 V for a follower at 170 uA an emitter, 0.840 V for
+       the clock pair at 400 uA an emitter (kit models, 25 C) and 0.20 V of degeneration
+       leaves 0.592 V, against 0.602 V from the bench.
+   * - 32
+     - A holding latch has two stable points, and the DC operating point of the soa bench
+       found the metastable one between them even with a ``.nodeset``: Q and Q_N both at
+       vdd - 0.179 V at tt, so the hold pair's devices were never judged conducting.
+     - moderate
+     - The soa bench sets each holding instance up by a short transient (transparent with D
+       at the stored value, CK falling at 1 ns, D moved at 1.5 ns) and reads the levels at
+       4 ns. An instance that lost its state gives a swing near zero, which fails the swing
+       row.
+     - latch_x1_swing_box, 547.6 mV at its least (sf, 125 C, 2.375 V).
+   * - 33
+     - The clock pair's emitters were joined on Metal3 through Via2 cuts centred on the
+       emitters' Metal2, at a y that fell half a 5 nm step off the grid. Magic dropped those
+       three cuts without a message, and LVS found the tail and both clock emitters open.
+     - minor
+     - The common-emitter line is rounded to 0.01 um.
+     - lvs of sab_cml_latch_x1.
+   * - 34
+     - The Metal2 head of a 0.5 um rppd is under the Metal2 area rule (M2.d, 0.144 um2),
+       which the kit's DRC found on the followers' series resistors.
+     - minor
+     - A tail unit with resistors under 0.8 um wide takes the Metal2 pad of a 1 um head on the
+       series resistor's lower head. The other cells keep their layout exactly (KLayout XOR of
+       the GDS before and after is empty).
+     - drc and abutment of sab_cml_latch_x1.
+
+9. Not examined
 ===============
 
 No review examined the routed block's power grid beyond a small placement, or the CI time

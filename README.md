@@ -62,6 +62,7 @@ The cells drawn so far are listed below. The rest of the plan is listed in `sign
 | sab_bias_ref | VB for the tail units from IREF | IREF VB VCC VEE | 46 sites, 22.08 x 26.46 um |
 | sab_cml_buf_x1 | Y = A, one 0.8 mA tail unit, filtered loads | A A_N Y Y_N VB VCC VEE | 57 sites, 27.36 x 26.46 um |
 | sab_ef_x2 | Y = A at level L2, for loads outside the library | A A_N Y Y_N VB VCC VEE | 80 sites, 38.40 x 26.46 um |
+| sab_cml_latch_x1 | D latch, transparent while CK is high | D D_N CK CK_N Q Q_N VB VCC VEE | 199 sites, 95.52 x 26.46 um |
 
 IREF must be 800 uA from a current source on VCC whose output stops at VCC, and it must be up
 whenever VCC is. A diode-connected cascode over the reference keeps every device of
@@ -83,6 +84,14 @@ load faster than a 20 ps L1 edge (at least 750 uA), because a falling follower t
 breaks the balance of the two followers' currents. The followers draw through a branch of
 their own: two 300 ohm rppd in parallel from VCC to VCCF, which drop 0.24 V at typ, and a
 30 by 22.68 um cmim over the cell.
+
+sab_cml_latch_x1 stacks a data pair and a hold pair over a clock pair, over one tail unit.
+The clock reaches the clock pair through two npn13G2 followers (Nx = 2) inside the cell, each on a
+340 uA sink, and the followers draw through a branch of their own (VCCF) with a 30 by 22.68 um
+cmim, apart from the load branch (VCCL) and its own cmim. Every device stands in one row, so
+the latch keeps the template's 26.46 um height. The two-level tail has no series collector
+resistor and keeps at least 0.33 V collector-emitter at 2.375 V and -40 C at every corner
+(own row latch_x1_tail_vce).
 
 An L2 output must never drive a library input, because a second level shift saturates the
 lower tail of the cell behind it. `python3 check/levels.py NETLIST` reads a structural SPICE
@@ -106,6 +115,17 @@ rated 50 fF on each output. The specification allows 10 %, with a stretch goal o
 | tt | 5.48 % | 44.1 uA | 1.37 % | 22.0 uA |
 | ss | 3.50 % | 28.1 uA | 1.30 % | 20.8 uA |
 | sf | 4.82 % | 38.9 uA | 1.65 % | 26.4 uA |
+
+sab_cml_latch_x1 is clocked at 1 GHz with its D toggled 250 ps after each falling CK, so Q
+toggles at each rising CK, and it drives one sab_cml_buf_x1 input plus 5 fF on each output. Its
+figures are taken over each 2 ns period of that pattern after the first 2 ns, from the spec
+check of `signoff run signoff/sab.toml --only spec` on commit bc72740.
+
+| Corner | sab_cml_latch_x1, share | sab_cml_latch_x1, peak to peak | supply current |
+|---|---|---|---|
+| tt | 4.12 % | 62.5 uA | 1519 uA |
+| ss | 3.14 % | 48.0 uA | 1535 uA |
+| sf | 4.22 % | 65.6 uA | 1558 uA |
 
 With the inputs then driven at VCC and VCC - 0.30 V, the buffer's bench gave 34.2 % (273 uA)
 at tt without its filter, and the follower's bench gave 26.6 % (428 uA) at tt with its filter
