@@ -462,15 +462,21 @@ proc ::sab::char::swing_deck {job points load_text cycles} {
         }
         append text "alter @va_t\[pwl\] = \[ [toggle $low $high $period $edge $cycles 0] \]\n"
         append text "alter @va_f\[pwl\] = \[ [toggle $low $high $period $edge $cycles 1] \]\n"
-        append text "tran $step $stop 0 $step\n"
-        append text "let difference = v($plus) - v($minus)\n"
-        append text "meas tran top max difference from=$from to=$stop\n"
-        append text "meas tran bottom min difference from=$from to=$stop\n"
-        append text "let swing = top - bottom\n"
-        append text "echo \"swing $index : \$&swing\" >> results.txt\n"
-        append text "destroy all\n"
+        append text [swing_run $step $stop $from $plus $minus $index]
         lappend keys "swing $index" 1
     }
     append text "quit\n.endc\n.end\n"
     list $text $keys
+}
+
+# Transient of one swing point and its peak-to-peak differential swing
+# from a time on
+proc ::sab::char::swing_run {step stop from plus minus index} {
+    set text "tran $step $stop 0 $step\n"
+    append text "let difference = v($plus) - v($minus)\n"
+    append text "meas tran top max difference from=$from to=$stop\n"
+    append text "meas tran bottom min difference from=$from to=$stop\n"
+    append text "let swing = top - bottom\n"
+    append text "echo \"swing $index : \$&swing\" >> results.txt\n"
+    append text "destroy all\n"
 }

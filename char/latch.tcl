@@ -472,13 +472,7 @@ proc ::sab::char::latch_swing_deck {job points load_text cycles} {
                         [toggle $data_low $data_high [expr {2 * $period}] $edge $data_cycles 1 [expr {-$period / 4}]]] {
             append text "alter @$source\[pwl\] = \[ $wave \]\n"
         }
-        append text "tran $step $stop 0 $step\n"
-        append text "let difference = v($plus) - v($minus)\n"
-        append text "meas tran top max difference from=$from to=$stop\n"
-        append text "meas tran bottom min difference from=$from to=$stop\n"
-        append text "let swing = top - bottom\n"
-        append text "echo \"swing $index : \$&swing\" >> results.txt\n"
-        append text "destroy all\n"
+        append text [swing_run $step $stop $from $plus $minus $index]
         lappend keys "swing $index" 1
     }
     append text "quit\n.endc\n.end\n"
