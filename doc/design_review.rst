@@ -444,9 +444,10 @@ CI runs of commits 01d3fdc and aa29a67 on a clean clone.
 8. Findings of the first latch
 ==============================
 
-Drawing sab_cml_latch_x1 and running its benches raised the findings below. The figures come
-from ``signoff run signoff/sab.toml --only spec`` and ``signoff extract`` on the latch of commit
-bc72740, and from ngspice runs of its schematic where marked.
+Drawing, characterising and signing off sab_cml_latch_x1 raised the findings below. The figures
+come from ``signoff run signoff/sab.toml`` and ``signoff extract`` on the latch of commit
+bc72740, from ``make lib`` before and after commit af0a132, and from ngspice runs of its
+schematic where marked.
 
 .. list-table::
    :header-rows: 1
@@ -496,6 +497,36 @@ bc72740, and from ngspice runs of its schematic where marked.
        series resistor's lower head. The other cells keep their layout exactly (KLayout XOR of
        the GDS before and after is empty).
      - drc and abutment of sab_cml_latch_x1.
+
+   * - 35
+     - On the extracted latch the characterisation took 408.7 CPU-seconds for each corner, three
+       times the 135 of the budget (``make lib`` on 8 cores). Its D to Q fall transition dips
+       at about 20 ps of input transition (12.6 ps there, against 14.4 ps at 12 ps and 14.8 ps
+       at 27 ps, at tt and 2 fF), which the 7 by 9 grid misses by 1.08 of the allowance, so
+       every table of the cell took 13 by 17, and the clock tables cost twice the D tables a
+       point.
+     - serious
+     - The clock tables take a grid of their own. They pass on 7 by 9 at tt and sf (0.79 and
+       0.81 of the allowance) and miss it by 1.01 at ss. The latch then took 196.0, 349.9
+       and 208.2 CPU-seconds at tt, ss and sf, 251.4 on average, still 1.9 times the budget.
+       An intermediate grid for the D tables alone is not written yet.
+     - The cost report of ``make lib`` in each CI run; char_latch.test cases 8.5 and 8.6 for
+       the grid of each source.
+   * - 36
+     - With the extracted latch at ss, Q_N still stood 3.3 mV, over 1 % of its swing, from its
+       settled level 112 ps after CK began to rise, and the characterisation stopped.
+     - minor
+     - The latch's timing windows after an edge take 200 ps of settling, against 25 ps for the
+       buffer and 100 ps first set on the schematic.
+     - ``make lib``, which fails on any trial that has not settled within 1 % of its swing.
+   * - 37
+     - The fault of the swapped data legs, judged by the whole logic check, ran that check
+       twice on one worker (on the clean copy and on the patched one) and took 299 s of the
+       faults check.
+     - minor
+     - The fault names one logic item, sab_cml_latch_x1/tt/liberty/Q, and the faults check
+       then took 141 s.
+     - The faults check of each CI run.
 
 9. Not examined
 ===============

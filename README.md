@@ -165,7 +165,10 @@ The centres of the 7x9 cells are points of the 13x17 grid, so a cell that needs 
 has already paid for part of it. A 13x17 grid whose centres still fail stops the
 characterisation. sab_cml_buf_x1 takes 7x9 at every corner. sab_ef_x2 takes 13x17, because its
 falling edge turns from following the input to slewing the load along a line across the grid
-(2.34 of the allowance at 7x9 at tt, 0.87 at 13x17, in `make lib`).
+(2.34 of the allowance at 7x9 at tt, 0.87 at 13x17, in `make lib`). sab_cml_latch_x1 has two
+sources of tables, D to Q with CK held high and CK to Q from the rising CK, and each takes its
+own grid: its D tables take 13x17 at every corner, because their falling transition dips at
+about 20 ps of input transition, and its CK tables take 7x9 at tt and sf and 13x17 at ss.
 
 The energy table is 3 by 3 (0.004, 0.012 and 0.5 ns; 2 fF, 50 fF and 1 pF), from longer runs in
 which the filters settle too. For a constant-current cell the energy by the check's definition is
@@ -184,6 +187,8 @@ The other figures are defined as below.
 | leakage_power | VCC times the VCC current at the operating point of each input state |
 | internal_power | VCC times the charge that VCC delivers over the edge, less the standing current, less CV2/2 at the full VCC for each switching output, shared between the two outputs |
 | max_capacitance | the largest load on each leg at which Y - Y_N still swings 500 mV peak to peak at 1 GHz with 20 ps input edges, at most the 1 pF end of the tables |
+| setup, hold of D and D_N | against the falling CK, on a 2 by 2 grid of D and CK transitions (12 and 130 ps) at the least load of the tables: setup is the latest D edge at which Q - Q_N still crosses zero within 10 % past the D to Q delay, hold the earliest at which no output that should stand moves by 40 % of its swing; each is found by a search to within 1 ps or 2 % of its value, whichever is larger, and a search that never finds a passing point stops the run |
+| latch states | every deck of sab_cml_latch_x1 starts from its operating point with CK high, where it has one; a holding state is reached in the transient by closing CK and then moving D |
 
 A CML cell draws a constant current, so its supply delivers almost no charge on an edge. A
 power tool still books CV2/2 at the full supply for every output edge, and the negative
