@@ -16,10 +16,10 @@ the full release is given in section 3 beside the measured run.
 
 The characteriser measures delay and transition with ngspice's ``meas`` in windows that end
 once the outputs have settled, runs the edges of one load in one transient, takes a grid for
-each cell from the set 7 by 9 and 13 by 17, takes energy from a 3 by 3 table, and starts its
-searches from a bracket read off the tables. The table below gives the CPU seconds of every
-ngspice run and reading step, from ``build/lib/sab_char_cost.txt`` of the CI run of commit
-aa29a67 on a clean clone pinned to two cores.
+each source of tables from the set 7 by 9 and 13 by 17, takes energy from a 3 by 3 table, and
+starts its searches from a bracket read off the tables. The table below gives the CPU seconds
+of every ngspice run and reading step, from ``build/lib/sab_char_cost.txt`` of the CI run of
+commit 22581ea on a clean clone on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -27,25 +27,34 @@ aa29a67 on a clean clone pinned to two cores.
    * - Corner
      - sab_cml_buf_x1 (7 by 9)
      - sab_ef_x2 (13 by 17)
+     - sab_cml_latch_x1 (D, CK)
      - sab_bias_ref
    * - tt
-     - 30.7 s
-     - 38.1 s
-     - 0.3 s
+     - 30.5 s
+     - 39.6 s
+     - 214.9 s (13 by 17, 7 by 9)
+     - 0.4 s
    * - ss
-     - 21.5 s
-     - 56.3 s
+     - 25.2 s
+     - 64.2 s
+     - 411.6 s (13 by 17, 13 by 17)
      - 0.4 s
    * - sf
-     - 22.1 s
-     - 43.5 s
-     - 0.3 s
+     - 24.0 s
+     - 48.6 s
+     - 256.5 s (13 by 17, 7 by 9)
+     - 0.4 s
 
-With the main process's 1.1 s the total is 214.2 CPU-seconds, or 35.7 s (0.60 CPU-minute) for
-each logic cell and corner with sab_bias_ref's share included. The same report of the run on
-8 cores gives 215.2 s in all, or 35.9 s. The L2 level run of ``make lib`` adds about 9 CPU-seconds
-for its 15 operating points. The first characteriser took about 5 CPU-minutes for each logic
-cell and corner.
+With the main process's 2.9 s the total is 1119.2 CPU-seconds. The two combinational cells take
+39.4 s (0.66 CPU-minute) for each cell and corner, inside the 0.75 of the budget. The latch
+takes 294.4 s (4.9 CPU-minutes) for each corner, over twice the 2.25 of the budget for a
+sequential cell. Its D to Q tables need the dense grid at every corner and its clock tables at
+ss (design review, finding 35), and a clock point costs about twice a D point, because every
+measured CK edge needs a closing edge and a D edge before it. ``make lib`` of commit af0a132,
+run alone on 8 cores with less contention, gave 196.0, 349.9 and 208.2 s. Before the clock tables
+took a grid of their own, the latch took 408.7 s a corner. The L2 level run of ``make lib``
+adds about 9 CPU-seconds for its 15 operating points. The first characteriser took about 5
+CPU-minutes for each logic cell and corner.
 
 Every operating point starts from gmin stepping, because a plain Newton start can run the HBTs'
 self-heating to NaN at 125 C. The edges of one load therefore share one transient, 100 ns apart,
@@ -60,8 +69,9 @@ is not used yet.
 ============
 
 The table below gives the wall and CPU time (user plus system) that ``.ci/run`` printed for each
-stage of the CI run of commit aa29a67 on a clean clone with an empty HOME, once on 8 cores and
-once pinned to two cores (``taskset -c 0,1``). The budget column is that of the full release.
+stage of the CI runs on a clean clone with an empty HOME, of commit 22581ea on 8 cores and of
+commit 487128b pinned to two cores (``taskset -c 0,1``), whose code differs only in sharing one
+deck procedure. The budget column is that of the full release.
 
 .. list-table::
    :header-rows: 1
@@ -73,28 +83,28 @@ once pinned to two cores (``taskset -c 0,1``). The budget column is that of the 
      - 2 cores, CPU
      - Full release, budget
    * - install, build cells, own layout checks
-     - 9.5 s
-     - 12.3 s
-     - 12.1 s
-     - 14.1 s
+     - 13.6 s
+     - 17.5 s
+     - 15.3 s
+     - 17.7 s
      - 1 min
    * - extract and characterise
-     - 36.5 s
-     - 234.9 s
-     - 120.6 s
-     - 234.3 s
+     - 186.5 s
+     - 1145.3 s
+     - 613.8 s
+     - 1186.0 s
      - 36 CPU-min
    * - signoff run, faults included
-     - 71.8 s
-     - 408.7 s
-     - 175.1 s
-     - 343.6 s
+     - 101.6 s
+     - 642.5 s
+     - 356.5 s
+     - 683.5 s
      - 42 CPU-min
    * - tests
-     - 78.9 s
-     - 211.3 s
-     - 91.0 s
-     - 175.6 s
+     - 79.6 s
+     - 218.6 s
+     - 109.1 s
+     - 203.3 s
      - 2 min
    * - block place and route
      - none
@@ -103,16 +113,20 @@ once pinned to two cores (``taskset -c 0,1``). The budget column is that of the 
      - none
      - 6 min
    * - whole CI run
-     - 3 min 17 s
-     - 14.5 CPU-min
-     - 6 min 39 s
-     - 12.8 CPU-min
+     - 6 min 21 s
+     - 33.7 CPU-min
+     - 18 min 15 s
+     - 34.8 CPU-min
      - 48 min wall on 2 cores
 
-The tests run on as many workers as the machine has cores. Run one after another, the level
-check's suite alone took 24 s through KLayout and Yosys, and the tests stage took 148.5 s
-pinned to two cores (CI run of commit 01d3fdc). Commit c683578 took 3 min 49 s on 8 cores and
-7 min 45 s pinned to two cores.
+Pinned to two cores the whole run took 18 min 15 s, inside the 48 minutes of the full release
+but with three of its ten logic cells. The extract and characterise stage took 19.8 CPU-minutes, over
+half of the full release's 36, and the latch 303.1 CPU-seconds a corner in that run. The latch
+more than doubled the characterisation (section 2). Its signoff adds the logic, arcs
+and benches of a fourth cell and two faults. The faults check took 22 s in the 8-core run, and
+141 s in a run of ``signoff run signoff/sab.toml --only faults`` in the working tree.
 
-The first run of the three cells took 12 min 42 s of wall time and 42.6 CPU-minutes on 8 cores,
-and 24 min 34 s pinned to two cores, of which characterisation took 19 min 23 s.
+Before the latch, commit aa29a67 took 3 min 17 s and 14.5 CPU-minutes on 8 cores and 6 min 39 s
+pinned to two cores. The first run of the three cells took 12 min 42 s of wall time and 42.6
+CPU-minutes on 8 cores, and 24 min 34 s pinned to two cores, of which characterisation took 19
+min 23 s.
