@@ -120,11 +120,11 @@ deck procedure. The budget column is that of the full release.
      - 48 min wall on 2 cores
 
 Pinned to two cores the whole run took 18 min 15 s, inside the 48 minutes of the full release
-but with three of its ten logic cells. The extract and characterise stage took 19.8 CPU-minutes, over
-half of the full release's 36, and the latch 303.1 CPU-seconds a corner in that run. The latch
-more than doubled the characterisation (section 2). Its signoff adds the logic, arcs
-and benches of a fourth cell and two faults. The faults check took 22 s in the 8-core run, and
-141 s in a run of ``signoff run signoff/sab.toml --only faults`` in the working tree.
+but with three of its ten logic cells. The extract and characterise stage took 19.8 CPU-minutes,
+over half of the full release's 36, and the latch 303.1 CPU-seconds a corner in that run. The
+latch more than doubled the characterisation (section 2). Its signoff adds the logic, arcs and
+benches of a fourth cell and two faults. The faults check took 22 s in the 8-core run, and 141 s
+in a run of ``signoff run signoff/sab.toml --only faults`` in the working tree.
 
 Before the latch, commit aa29a67 took 3 min 17 s and 14.5 CPU-minutes on 8 cores and 6 min 39 s
 pinned to two cores. The first run of the three cells took 12 min 42 s of wall time and 42.6
