@@ -295,6 +295,45 @@ proc ::sab::char::state_levels {job} {
     list $text $keys
 }
 
+# Length of a straight ramp whose 20 to 80 % transition is slew_ns, s
+proc ::sab::char::ramp_length {slew_ns} {
+    variable thresholds
+    expr {$slew_ns * 1e-9 / ([lindex $thresholds 2] - [lindex $thresholds 0])}
+}
+
+# Window after an edge's start in which a timing or an energy measure
+# reads it, s.  A cell may state a settling time of its own.
+proc ::sab::char::edge_window {job purpose slew_ns load_pf} {
+    variable settle_taus
+    variable settle_extra
+    variable energy_extra
+    variable drive_ohm
+    if {$purpose eq "timing"} {
+        set spec [dict get $job spec]
+        set extra [expr {[dict exists $spec settle_extra] ? [dict get $spec settle_extra] : $settle_extra}]
+        expr {[ramp_length $slew_ns] + $extra + $settle_taus * $drive_ohm * $load_pf * 1e-12}
+    } else {
+        expr {[ramp_length $slew_ns] + $energy_extra + 8 * $drive_ohm * $load_pf * 1e-12}
+    }
+}
+
+# Delay and transition of one output edge, with thresholds from the
+# output's level before the edge and at the end of its window
+proc ::sab::char::edge_measures {pin start settled trigger trigger_value trigger_edge out_edge key} {
+    variable thresholds
+    set td "td=[format %.15g [expr {$start - 1e-12}]]"
+    set text "meas tran before find v($pin) at=[format %.15g [expr {$start - 1e-12}]]\n"
+    append text "meas tran after find v($pin) at=[format %.15g $settled]\n"
+    foreach name {lower middle upper} share $thresholds {
+        append text "let at_$name = before + $share * (after - before)\n"
+    }
+    append text "meas tran delay trig v($trigger) val=$trigger_value $td $trigger_edge=1\
+            targ v($pin) val=\$&at_middle $td $out_edge=1\n"
+    append text "meas tran transition trig v($pin) val=\$&at_lower $td $out_edge=1\
+            targ v($pin) val=\$&at_upper $td $out_edge=1\n"
+    append text "echo \"$key : \$&delay \$&transition \$&before \$&after\" >> results.txt\n"
+}
+
 # Delay and transition of every output, by meas in a window that ends once
 # the outputs have settled.  Thresholds are taken from each output's values
 # before its edge and at the end of the window.  Both figures are taken as
@@ -303,13 +342,9 @@ proc ::sab::char::state_levels {job} {
 proc ::sab::char::timing_deck {job points} {
     variable thresholds
     variable options
-    variable drive_ohm
-    variable settle_taus
-    variable settle_extra
     set spec [dict get $job spec]
     set true_leg [lindex [dict get $spec pairs] 0 0]
-    lassign $thresholds lower middle upper
-    set extra [expr {[dict exists $spec settle_extra] ? [dict get $spec settle_extra] : $settle_extra}]
+    set middle [lindex $thresholds 1]
 
     set text [deck_head $job timing]
     append text [trial_sources $job] "$options\n.control\n"
@@ -325,22 +360,11 @@ proc ::sab::char::timing_deck {job points} {
             set related_rise [expr {$related eq $true_leg ? "rise" : "fall"}]
             foreach edge $edges {
                 lassign $edge slew_ns trial start next
-                set td "td=[format %.15g [expr {$start - 1e-12}]]"
                 set in_edge [expr {$trial eq "rise" ? $related_rise : [opposite $related_rise]}]
                 set out_edge [expr {$trial eq "rise" ? $pin_rise : [opposite $pin_rise]}]
-                append text "meas tran before find v($pin) at=[format %.15g [expr {$start - 1e-12}]]\n"
-                set settled [expr {min($start + $slew_ns * 1e-9 / ([lindex $thresholds 2] - [lindex $thresholds 0])
-                        + $extra + $settle_taus * $drive_ohm * $load_pf * 1e-12, $next - 2e-12)}]
-                append text "meas tran after find v($pin) at=[format %.15g $settled]\n"
-                foreach name {lower middle upper} share [list $lower $middle $upper] {
-                    append text "let at_$name = before + $share * (after - before)\n"
-                }
-                append text "meas tran delay trig v($related) val=$input_middle $td $in_edge=1\
-                        targ v($pin) val=\$&at_middle $td $out_edge=1\n"
-                append text "meas tran transition trig v($pin) val=\$&at_lower $td $out_edge=1\
-                        targ v($pin) val=\$&at_upper $td $out_edge=1\n"
+                set settled [expr {min($start + [edge_window $job timing $slew_ns $load_pf], $next - 2e-12)}]
                 set key "timing [point_key $slew_ns $load_pf] $trial $pin"
-                append text "echo \"$key : \$&delay \$&transition \$&before \$&after\" >> results.txt\n"
+                append text [edge_measures $pin $start $settled $related $input_middle $in_edge $out_edge $key]
                 lappend keys $key 4
             }
         }

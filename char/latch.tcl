@@ -44,11 +44,6 @@ namespace eval ::sab::char {
 # Edges
 # ----------------------------------------------------------------------------
 
-proc ::sab::char::ramp_length {slew_ns} {
-    variable thresholds
-    expr {$slew_ns * 1e-9 / ([lindex $thresholds 2] - [lindex $thresholds 0])}
-}
-
 proc ::sab::char::rounded {time} {
     expr {round($time * 1e17) / 1e17}
 }
@@ -83,19 +78,6 @@ proc ::sab::char::clock_pair {job} {
 # ----------------------------------------------------------------------------
 # Clock arcs
 # ----------------------------------------------------------------------------
-
-# Window after an edge's start in which a timing or an energy measure
-# of a job reads it, s
-proc ::sab::char::edge_window {job purpose slew_ns load_pf} {
-    variable settle_taus
-    variable energy_extra
-    variable drive_ohm
-    if {$purpose eq "timing"} {
-        expr {[ramp_length $slew_ns] + [dict get $job spec settle_extra] + $settle_taus * $drive_ohm * $load_pf * 1e-12}
-    } else {
-        expr {[ramp_length $slew_ns] + $energy_extra + 8 * $drive_ohm * $load_pf * 1e-12}
-    }
-}
 
 # One transient for a load: for each slew the latch closes, D takes a new
 # value and CK opens the latch at that slew, once for each value of D.
@@ -183,20 +165,10 @@ proc ::sab::char::clock_deck {job points} {
                 if {$trial ni {rise fall}} {
                     continue
                 }
-                set td "td=[format %.15g [expr {$start - 1e-12}]]"
                 set out_edge [expr {$trial eq "rise" ? $pin_rise : [opposite $pin_rise]}]
-                append text "meas tran before find v($pin) at=[format %.15g [expr {$start - 1e-12}]]\n"
                 set settled [expr {min($start + [edge_window $job timing $slew_ns $load_pf], $next - 2e-12)}]
-                append text "meas tran after find v($pin) at=[format %.15g $settled]\n"
-                foreach name {lower middle upper} share $thresholds {
-                    append text "let at_$name = before + $share * (after - before)\n"
-                }
-                append text "meas tran delay trig v($clock_leg) val=$clock_middle $td rise=1\
-                        targ v($pin) val=\$&at_middle $td $out_edge=1\n"
-                append text "meas tran transition trig v($pin) val=\$&at_lower $td $out_edge=1\
-                        targ v($pin) val=\$&at_upper $td $out_edge=1\n"
                 set key "clock [point_key $slew_ns $load_pf] $trial $pin"
-                append text "echo \"$key : \$&delay \$&transition \$&before \$&after\" >> results.txt\n"
+                append text [edge_measures $pin $start $settled $clock_leg $clock_middle rise $out_edge $key]
                 lappend keys $key 4
             }
         }
