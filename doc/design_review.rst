@@ -511,7 +511,8 @@ schematic where marked.
        and 208.2 CPU-seconds at tt, ss and sf, 251.4 on average, still 1.9 times the budget.
        An intermediate grid for the D tables alone is not written yet.
      - The cost report of ``make lib`` in each CI run; char_latch.test cases 8.5 and 8.6 for
-       the grid of each source.
+       the grid of each source; the row plan:budget:char_latch of ``signoff/pending`` until
+       the budget is met.
    * - 36
      - With the extracted latch at ss, Q_N still stood 3.3 mV, over 1 % of its swing, from its
        settled level 112 ps after CK began to rise, and the characterisation stopped.
