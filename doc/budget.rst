@@ -51,11 +51,12 @@ takes 294.4 s (4.9 CPU-minutes) for each corner, over twice the 2.25 of the budg
 sequential cell, which the row plan:budget:char_latch of ``signoff/pending`` holds. Its D to Q
 tables need the dense grid at every corner and its clock tables at ss (design review, finding
 35), and a clock point costs about twice a D point, because every measured CK edge needs a
-closing edge and a D edge before it. ``make lib`` of commit af0a132, run alone on 8 cores with
-less contention, gave 196.0, 349.9 and 208.2 s. Before the clock tables took a grid of their
-own, the latch took 408.7 s a corner. The L2 level run of ``make lib`` adds about 9 CPU-seconds
-for its 15 operating points. The first characteriser took about 5 CPU-minutes for each logic
-cell and corner.
+closing edge and a D edge before it. The CPU time of a run moves with the load on the machine:
+``make lib`` of commit af0a132, run alone on 8 cores, gave 196.0, 349.9 and 208.2 s, and the CI
+run of commit de51281 on 8 cores 158.8, 285.8 and 173.9 s (206.2 s a corner). Before the clock
+tables took a grid of their own, the latch took 408.7 s a corner. The L2 level run of ``make
+lib`` adds about 9 CPU-seconds for its 15 operating points. The first characteriser took about 5
+CPU-minutes for each logic cell and corner.
 
 Every operating point starts from gmin stepping, because a plain Newton start can run the HBTs'
 self-heating to NaN at 125 C. The edges of one load therefore share one transient, 100 ns apart,
