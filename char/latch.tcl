@@ -75,6 +75,18 @@ proc ::sab::char::clock_pair {job} {
     lindex [dict get $job spec pairs] 1
 }
 
+# PWL alters of the data and the clock pair from their true legs' points,
+# and the transient that runs them to stop
+proc ::sab::char::latch_transient {job data clock stop} {
+    variable longest_step
+    set spec [dict get $job spec]
+    set data_leg [lindex [dict get $spec pairs] 0 0]
+    lassign [clock_pair $job] clock_leg clock_false
+    set text [pair_alters {va_t va_f} [dict get $job levels $data_leg] $data $stop]
+    append text [pair_alters [list vh_$clock_leg vh_$clock_false] [dict get $job levels $clock_leg] $clock $stop]
+    append text "tran 1p [format %.15g $stop] 0 $longest_step\n"
+}
+
 # ----------------------------------------------------------------------------
 # Clock arcs
 # ----------------------------------------------------------------------------
@@ -92,7 +104,6 @@ proc ::sab::char::clock_pair {job} {
 # quiet for the others.
 proc ::sab::char::clock_chain {job load_pf slews purpose} {
     variable edge_spacing
-    variable longest_step
     variable ramp_pieces
     variable setting_slew
     set spec [dict get $job spec]
@@ -135,10 +146,7 @@ proc ::sab::char::clock_chain {job load_pf slews purpose} {
     foreach output [dict get $spec outputs] {
         append text "alter cload_[lindex $output 0] = [expr {$load_pf * 1e-12}]\n"
     }
-    append text [pair_alters {va_t va_f} [list $data_low $data_high] $data $stop]
-    append text [pair_alters [list vh_$clock_leg vh_[lindex [clock_pair $job] 1]] \
-            [list $clock_low $clock_high] $clock $stop]
-    append text "tran 1p [format %.15g $stop] 0 $longest_step\n"
+    append text [latch_transient $job $data $clock $stop]
     list $text $chained
 }
 
@@ -227,7 +235,6 @@ proc ::sab::char::clock_energy_deck {job points} {
 proc ::sab::char::hold_deck {job} {
     variable options
     variable hold_wait
-    variable longest_step
     set spec [dict get $job spec]
     lassign [lindex [dict get $spec pairs] 0] data_leg data_false
     lassign [clock_pair $job] clock_leg clock_false
@@ -256,9 +263,7 @@ proc ::sab::char::hold_deck {job} {
         }
     }
     set stop [rounded $at]
-    append text [pair_alters {va_t va_f} [list $data_low $data_high] $data $stop]
-    append text [pair_alters [list vh_$clock_leg vh_$clock_false] [list $clock_low $clock_high] $clock $stop]
-    append text "tran 1p [format %.15g $stop] 0 $longest_step\n"
+    append text [latch_transient $job $data $clock $stop]
     append text "let standing = -[dict get $job vdd] * i(vvcc)\nlet difference = v($plus) - v($minus)\n"
     set keys {}
     foreach {key time} $reads {
@@ -315,7 +320,6 @@ proc ::sab::char::wanted_difference {job kind edge} {
 # falls from its level before the edges.
 proc ::sab::char::constraint_deck {job runs} {
     variable constraint_options
-    variable longest_step
     variable quiet_gap
     variable edge_spacing
     variable trial_late
@@ -376,9 +380,7 @@ proc ::sab::char::constraint_deck {job runs} {
         set at [expr {$late + 10e-12}]
     }
     set stop [rounded $at]
-    append text [pair_alters {va_t va_f} [list $data_low $data_high] $data $stop]
-    append text [pair_alters [list vh_$clock_leg vh_$clock_false] [list $clock_low $clock_high] $clock $stop]
-    append text "tran 1p [format %.15g $stop] 0 $longest_step\n"
+    append text [latch_transient $job $data $clock $stop]
     append text "let difference = v([lindex $pins 0]) - v([lindex $pins 1])\n"
     set keys {}
     foreach {first limit late} $reads index [lsearch -all $runs *] {
