@@ -533,6 +533,12 @@ characterisation searches loads up to the 1 pF end of its tables, and sab_ef_x2 
      - 3797.9 uW
      - 1000 fF
 
+max_capacitance bounds the swing alone. The supply-current figures of section 6.1 hold at the
+rated 50 fF on each leg, the only load at which the benches measure them. Above it the 0.8 mA
+sink slews the load more slowly than the input edge moves, the falling follower cuts off, and the
+supply-current deviation grows with the load, passing the specification's 10 % well below
+max_capacitance.
+
 6.5 Safe operating area
 -----------------------
 

@@ -528,6 +528,13 @@ schematic where marked.
      - The fault names one logic item, sab_cml_latch_x1/tt/liberty/Q, and the faults check
        then took 141 s.
      - The faults check of each CI run.
+   * - 38
+     - A loop of two extracted latches fails div2_x1_toggle at ss and sf. sab_ef_x2 meets
+       ef_x2_idd_pp only near its rated 50 fF.
+     - serious
+     - Each is stated, in row sab:spec:div2_x1_* and in "sable-pair CML cells, SG13G2",
+       section 6.4.
+     - None yet for either.
 
 9. Not examined
 ===============
